@@ -1,0 +1,162 @@
+Design review
+=============
+
+This is the project's table of the ten findings in the design review of the
+plan: for each, the case that failed, its severity, the fix that the design now
+carries (see the plan) and the test or run that must cover it. Nothing that
+covers a finding is built yet, so every row says "not built yet". When a test
+or run is built, its row names it in place of that.
+
+.. list-table:: Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - With the feedback wells on fixed taps, the PMOS units' gate-to-well
+       depletion capacitance (about 2.1 fF/um2) puts about 17 pF on the CSA
+       output. At ss_hot the rise time at 45 fC is 29 to 42 ns, and 10 ns
+       would take about 25 mS of gm (over 1.0 mA).
+     - binding: rise_time, active_current
+     - Array wells biased to V_NW through a high-value element, so that they
+       float at signal speed. A 4 pF load budget on the CSA output, Cd
+       included. Q2 adds its gm at the output. No common-emitter second stage,
+       since it would make the loop non-inverting.
+     - Not built yet: rise_time at the five corners, the moscap_gate_well
+       figure of the MOS-capacitor array bench, and the load budget in the
+       sizing report.
+   * - 2
+     - The knees tracked VBE while the PMOS threshold moves by about 0.15 V.
+       At ff, 85 C, 1.08 V the units are partly inverted at rest, and the
+       sensitivity at 97 fC falls to 0.44 to 0.51 mV/fC whatever the array
+       size or Cfb.
+     - binding: sensitivity
+     - V_BL set from a replica array unit plus a fixed knee distance (about
+       0.2 V). ff_hot (ff, 1.08 V, 85 C) is a locked corner.
+     - Not built yet: sensitivity at ff_hot, and sensitivity_mc.
+   * - 3
+     - Base current peaks at ss_hot (beta about 320, 0.63 uA for Q1 alone),
+       not at ss_cold. A base-current mirror with a gain of 7 to 10 from a
+       small replica multiplies its shot noise to 1,600 to 2,150 e- at 25 ns.
+     - binding: enc_25ns
+     - No mirror with gain: the DC servo supplies the base current. Noise is
+       budgeted at ss_hot.
+     - Not built yet: enc_25ns at ss_hot, and the ENC integration compared
+       once with a hand calculation.
+   * - 4
+     - The shaper amplifier output jumps by G times the CSA step before the RC
+       stage, not G/e. With G = 3 it clips from 2 to 4.5 pC at ss_hot, and OUT
+       follows the clip rather than the CSA.
+     - schedule: stretch slopes, hand-over model
+     - G at most 1.1 to 1.3, Cd about 1.5 pF inside the CSA load budget, and
+       about 450 e- of Rf noise in the noise budget.
+     - Not built yet: the amp_margin stretch row, and the shaper transfer in
+       the sizing report.
+   * - 5
+     - ngspice's quasi-static PSP model moves a 10 um unit's channel charge in
+       about 1 ns; the kit's non-quasi-static model (rfmode 1) takes about
+       40 ns. At ss_hot the CSA goes 26 mV lower at 16 pC and overshoots by
+       26% at 1 pC.
+     - binding in silicon (csa_rails) while sign-off passes
+     - Our own rerun of the 1 to 16 pC points with the array units at
+       rfmode 1, set against sign-off's figures; 30 mV of extra rail margin;
+       short units where the sensitivity allows.
+     - Not built yet: the non-quasi-static rerun and its tcltest cases.
+   * - 6
+     - A 100 ns supply ramp with EN high and RST low leaves IN near 0.3 V,
+       charged only by the base-current feed and the saturated servo (well
+       under 1 uA). Settling takes 5 to 12 us against 2 us.
+     - binding: ramp_fast
+     - A power-on reset closes a second reset gate from EN rising until
+       0.3 us after the bias conducts. The enable and ramp benches run with
+       RST low.
+     - Not built yet: ramp_fast, ramp_slow and enable_settle.
+   * - 7
+     - The enable and ramp benches judged 1% settling against their own last
+       sample. With no start-up device the bias stays off, every node is flat
+       after 0.5 us, settle_us passes, and the no_startup fault goes
+       uncaught.
+     - binding rows pass on a dead channel
+     - The reference comes from an operating point with nodesets at the
+       working state. When a final value is more than 5% off it, the whole
+       window is printed. Windows are at least 20 us.
+     - Not built yet: the enable bench with the no_startup fault, and a test
+       deck with a dead bias.
+   * - 8
+     - The ring check flooded from the cell boundary with one tap layer. An
+       open or missing inner ring (around Q1) hides behind an intact outer
+       ring, and n-well rings are tapped with n+, not p+.
+     - required layout check not met
+     - Each ring is checked on its own, its own taps (p+ or n+) as walls. The
+       required rings stand in a committed list, not written by the
+       generator. The channel's ring fault opens the ring around Q1.
+     - Not built yet: ring_open on the channel, ring_open and ring_missing on
+       the primitives, and the ring check's tcltest cases.
+   * - 9
+     - Cutting only the fold source to a tenth (26 uA) puts it below the
+       sink. The CSA sits at 0 V, the 10% and 90% measures fail and the run
+       is voided, which sign-off counts as no catch.
+     - planted fault not caught
+     - The fault cuts the reference branch that feeds both the fold source
+       and the sink, so Q1 runs at a tenth. A charge whose step never reaches
+       90% prints the window length as its rise time.
+     - Not built yet: the mirror_tenth fault, which must fail rise_time.
+   * - 10
+     - About 528 charge transients (sweep, mismatch, two fault reruns) at 10
+       to 15 s each on the extracted channel, with the build, KLayout LVS and
+       the primitives, come to 75 to 95 minutes on 2 cores.
+     - schedule: CI limit of 60 minutes
+     - CSA rows run at 10 ns only and share runs with the shaper rows.
+       Transients end a few shaping times after the peak. The 1 ms ramp takes
+       a coarse step until the supply is up. A fault rebuilds only the cell it
+       touches. One transient's time is measured and written in the plan.
+     - Not built yet: CI's printed stage times on 2 cores, and the measured
+       time of one charge transient on the first extracted channel.
+
+Cases from the second review
+----------------------------
+
+Three more cases came from the second review. None of the parts they concern
+is built yet. Each row gives the rule that the part must obey when it is
+built.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 4 36 12 48
+
+   * - #
+     - Failing case
+     - Status
+     - Rule for the part when built
+   * - 1
+     - After EN rises, the floating n-wells of the feedback arrays find their
+       way back to V_NW only through the high-value bias element. For
+       milliseconds after a power pulse the arrays invert too early and the
+       gain is low, yet enable_settle passes, since it looks only at the bias
+       currents and the baselines.
+     - not built yet
+     - During POR and RST, low-resistance switches drive the wells to V_NW.
+       The enable and ramp benches inject 97 fC and 16 pC 2 us after the
+       start and hold them to the sensitivity and rail limits.
+   * - 2
+     - The DC servo supplies the base current (0.9 uA out of a 2 uA tail),
+       which gives it about 5 to 12 uS of transconductance. With Cf 1.2 pF
+       the CSA step then decays in 100 to 240 ns, and OUT at 45 ns shaping is
+       22% low and undershoots by 22 to 31% of its peak.
+     - not built yet
+     - The base current comes from a slow loop. The transconductance at signal
+       speed is made small enough that the decay is well above 1 us. The
+       charge bench prints the OUT undershoot at 45 ns and holds it to a
+       limit.
+   * - 3
+     - No bench measures the shaping time, and the 15 ns setting is never
+       simulated. A wrong tap switch, or a transmission gate too weak at
+       1.08 V and -40 C, would pass every row.
+     - not built yet
+     - A bench sets each of the four SHAPE codes at every corner, prints the
+       OUT peaking time for a small and a large charge, and fails outside a
+       stated tolerance around each nominal shaping time.

@@ -1,0 +1,89 @@
+# Draws one primitive in Magic: tclsh primitives/build.tcl FAMILY SET FOLDER ?SETS_FILE?
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root primitives lib params.tcl]
+
+proc quit_with {message} {
+    puts stderr "build: $message"
+    exit 1
+}
+
+if {[llength $argv] < 3 || [llength $argv] > 4} {
+    quit_with "usage: tclsh primitives/build.tcl FAMILY SET FOLDER ?SETS_FILE?"
+}
+lassign $argv family name folder sets_file
+set checks {
+    nmos_mirror {check_mirror sg13_lv_nmos}
+    pmos_mirror {check_mirror sg13_lv_pmos}
+    sub_ring check_ring
+    nwell_ring check_ring
+}
+if {![dict exists $checks $family]} {
+    quit_with "unknown family $family"
+}
+if {$sets_file eq ""} {
+    set sets_file [file join $root primitives $family.sets]
+}
+set cell ${family}_$name
+
+# parameters are checked before Magic starts, so a refused set writes nothing
+if {[catch {
+    set parameters [params::lookup $sets_file $name]
+    set call [dict get $checks $family]
+    params::[lindex $call 0] $parameters {*}[lrange $call 1 end]
+} message]} {
+    quit_with "$cell: $message"
+}
+
+set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+if {![file readable $rcfile]} {
+    quit_with "no Magic start-up file at $rcfile"
+}
+if {[auto_execok magic] eq ""} {
+    quit_with "magic is not on the PATH"
+}
+
+set folder [file normalize $folder]
+set run [file join $folder run $cell]
+file delete -force $run
+file mkdir $run
+set script [file join $run draw.tcl]
+set channel [open $script w]
+puts $channel [list set family $family]
+puts $channel [list set root $root]
+puts $channel [list set cell $cell]
+puts $channel [list set parameters $parameters]
+puts $channel [list set folder $run]
+puts $channel {
+set status [catch {
+    foreach library {params draw netlist mirror} {
+        source [file join $root primitives lib $library.tcl]
+    }
+    source [file join $root primitives $family.tcl]
+} message]
+set channel [open [file join $folder status] w]
+puts $channel [expr {$status == 1 ? "error: $message\n$::errorInfo" : ($status == 0 ? "ok" : "error: code $status")}]
+close $channel
+quit -noprompt
+}
+close $channel
+
+set log [file join $run magic.log]
+catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > $log 2>@1} error_text
+set status_file [file join $run status]
+if {![file exists $status_file]} {
+    quit_with "$cell: Magic ended without a status (see $log)"
+}
+set status [string trim [read [open $status_file]]]
+if {$status ne "ok"} {
+    quit_with "$cell: $status"
+}
+foreach suffix {mag gds spice} {
+    if {![file exists [file join $run $cell.$suffix]]} {
+        quit_with "$cell: Magic wrote no $cell.$suffix"
+    }
+}
+foreach suffix {mag gds spice} {
+    file rename -force [file join $run $cell.$suffix] [file join $folder $cell.$suffix]
+}
+puts "build: $cell"

@@ -1,0 +1,69 @@
+# Drawing procedures for the generators, run inside Magic (units of microns)
+
+namespace eval draw {}
+
+# Snap to the 5 nm grid, since sums of decimals drift below an enclosure
+proc draw::snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc draw::frame {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+proc draw::pin {name layer x1 y1 x2 y2 index} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Tap rings: the contact strip runs along the middle of the tap
+
+proc draw::sub_ring {x1 y1 x2 y2 width} {
+    set inset [expr {($width - 0.16) / 2.0}]
+    frame ptap [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+    frame ptapc [expr {$x1 - $width + $inset}] [expr {$y1 - $width + $inset}] \
+        [expr {$x2 + $width - $inset}] [expr {$y2 + $width - $inset}] 0.16
+    frame metal1 [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+}
+
+proc draw::nwell_ring {x1 y1 x2 y2 width} {
+    set inset [expr {($width - 0.16) / 2.0}]
+    set well 0.31
+    rect nwell [expr {$x1 - $width - $well}] [expr {$y1 - $width - $well}] \
+        [expr {$x2 + $width + $well}] [expr {$y2 + $width + $well}]
+    frame ntap [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+    frame ntapc [expr {$x1 - $width + $inset}] [expr {$y1 - $width + $inset}] \
+        [expr {$x2 + $width - $inset}] [expr {$y2 + $width - $inset}] 0.16
+    frame metal1 [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+}
+
+# Magic DRC must be clean before anything is written
+proc draw::drc_count {} {
+    select top cell
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        puts stderr "magic drc: $why ([llength $boxes]) at [lindex $boxes 0]"
+        incr count [llength $boxes]
+    }
+    return $count
+}
+
+proc draw::write {cell folder} {
+    set errors [drc_count]
+    if {$errors > 0} {
+        error "$cell has $errors Magic DRC errors; nothing written"
+    }
+    save [file join $folder $cell]
+    gds write [file join $folder $cell]
+}

@@ -1,0 +1,140 @@
+# Parameter sets and the kit's ranges, shared by tclsh and Magic
+
+namespace eval params {
+    variable kit ihp-sg13g2
+    variable devices {sg13_lv_nmos sg13_lv_pmos}
+    variable lmin 0.13
+    variable wmin 0.15
+    variable grid 0.005
+}
+
+proc params::fail {message} {
+    return -code error -errorcode {PRIMITIVE PARAMS} $message
+}
+
+proc params::read_sets {path} {
+    if {![file readable $path]} {
+        fail "no parameter sets at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set sets [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} count] || $count % 2 != 1} {
+            fail "unreadable parameter line in $path: $line"
+        }
+        dict set sets [lindex $line 0] [lrange $line 1 end]
+    }
+    if {[dict size $sets] == 0} {
+        fail "no parameter set in $path"
+    }
+    return $sets
+}
+
+proc params::lookup {path name} {
+    set sets [read_sets $path]
+    if {![dict exists $sets $name]} {
+        fail "no parameter set $name in $path"
+    }
+    return [dict get $sets $name]
+}
+
+proc params::number {set key {minimum ""}} {
+    if {![dict exists $set $key]} {
+        fail "parameter $key missing"
+    }
+    set value [dict get $set $key]
+    if {![string is double -strict $value]} {
+        fail "parameter $key is not a number: $value"
+    }
+    if {$minimum ne "" && $value < $minimum} {
+        fail "parameter $key = $value is under the kit's minimum $minimum"
+    }
+    return $value
+}
+
+proc params::on_grid {key value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        fail "parameter $key = $value is off the ${grid} um grid"
+    }
+}
+
+proc params::whole {set key minimum} {
+    if {![dict exists $set $key]} {
+        fail "parameter $key missing"
+    }
+    set value [dict get $set $key]
+    if {![string is integer -strict $value] || $value < $minimum} {
+        fail "parameter $key must be a whole number of at least $minimum, not $value"
+    }
+    return $value
+}
+
+proc params::check_kit {set} {
+    variable kit
+    set name [expr {[dict exists $set kit] ? [dict get $set kit] : $kit}]
+    if {$name ne $kit} {
+        fail "unknown kit $name; the generators draw for $kit only"
+    }
+}
+
+proc params::check_known {set keys} {
+    foreach key [dict keys $set] {
+        if {$key ni $keys} {
+            fail "unknown parameter $key"
+        }
+    }
+}
+
+proc params::check_ring {set} {
+    check_kit $set
+    check_known $set {kit width height ring}
+    foreach key {width height} {
+        on_grid $key [number $set $key 0]
+        if {[dict get $set $key] < 1.0} {
+            fail "parameter $key must be at least 1.0 um inside the ring"
+        }
+    }
+    set ring [number $set ring 0]
+    on_grid ring $ring
+    if {$ring < 0.3} {
+        fail "parameter ring = $ring is narrower than one tap contact with its enclosure (0.3 um)"
+    }
+    return $set
+}
+
+proc params::check_mirror {set device} {
+    variable devices
+    variable lmin
+    check_kit $set
+    check_known $set {kit device w l fingers ratio current}
+    if {[dict exists $set device]} {
+        set device [dict get $set device]
+    }
+    if {$device ni $devices} {
+        fail "unknown device $device"
+    }
+    variable wmin
+    set w [number $set w $wmin]
+    set l [number $set l $lmin]
+    if {$w < 1.0} {
+        fail "parameter w = $w leaves no room for two drain tracks (1.0 um at least)"
+    }
+    on_grid w $w
+    on_grid l $l
+    set fingers [whole $set fingers 2]
+    if {$fingers % 2} {
+        fail "parameter fingers must be even, not $fingers"
+    }
+    whole $set ratio 1
+    number $set current 0
+    if {[dict get $set current] <= 0} {
+        fail "parameter current must be above zero"
+    }
+    return [dict replace $set device $device]
+}
