@@ -1,5 +1,5 @@
 * PAMPA primitives: current mirror ratio under mismatch, one sample a run, six mirrors
-* Each reference is driven with its design current (also in /tmp/mirror_currents.txt at design time):
+* Each reference is driven with the design current of its parameter set:
 *   nmos_mirror_a 28u  nmos_mirror_b 28u  nmos_mirror_c 56u   (about 0.2 V overdrive at tt)
 *   pmos_mirror_a 15u  pmos_mirror_b 15u  pmos_mirror_c 15u
 * Each output is held at its own reference's drain voltage by a unity VCVS, through a 0 V source

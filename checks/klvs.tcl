@@ -69,6 +69,11 @@ proc klvs::lvsdb_status {text cell} {
     # Long format:   xref( circuit(layoutname schematicname match ...
     set map {match 1 warning W mismatch X nomatch 0 skipped S}
     set re_cell [klvs::re_quote $cell]
+    # Only look inside the cross-reference section (top-level Z( or xref( ).
+    if {![regexp -line -indices {^(Z|xref)\($} $text idx]} {
+        return ""
+    }
+    set text [string range $text [lindex $idx 0] end]
     if {[regexp -nocase -line "^\\s*X\\($re_cell\\s+(\\S+)\\s+(\\S+)" $text -> sch st]} {
         if {$sch eq "()"} { return 0 }
         return [string trimright $st ")"]

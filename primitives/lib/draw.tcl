@@ -64,6 +64,10 @@ proc draw::write {cell folder} {
     if {$errors > 0} {
         error "$cell has $errors Magic DRC errors; nothing written"
     }
-    save [file join $folder $cell]
-    gds write [file join $folder $cell]
+    # a path in save renames the cell, so write from inside the folder
+    set here [pwd]
+    cd $folder
+    save $cell
+    gds write $cell
+    cd $here
 }
