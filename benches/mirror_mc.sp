@@ -5,8 +5,9 @@
 * Each output is held at its own reference's drain voltage by a unity VCVS, through a 0 V source
 * that measures the output current; a 0 V source in series with each reference measures the input.
 * signoff supplies models, temperature, corner, {vdd} and the cells' netlists.
-* Printed per mirror, in this order: iin_CELL and iout_CELL in A, then ratio_pct,
-* the signed Iout/(ratio*Iin) in percent (about 100). signoff runs one mismatch sample a run:
+* Printed per mirror, in this order: iin_CELL and iout_CELL in A, then ratio_pct_CELL,
+* the signed Iout/(ratio*Iin) in percent (about 100); last, ratio_pct once (nmos_mirror_a's),
+* since signoff's statistic takes one value a sample. signoff runs one mismatch sample a run:
 * it sets the seed and the kit's mismatch models (mos_*_mismatch), so this deck adds nothing for it.
 
 VDD vdd 0 {vdd}
@@ -67,22 +68,25 @@ let iin_pmos_mirror_c  = i(vmi_pc)
 let iout_pmos_mirror_c = i(vmo_pc)
 
 print iin_nmos_mirror_a iout_nmos_mirror_a
-let ratio_pct = iout_nmos_mirror_a/(1*iin_nmos_mirror_a)*100
-print ratio_pct
+let ratio_pct_nmos_mirror_a = iout_nmos_mirror_a/(1*iin_nmos_mirror_a)*100
+print ratio_pct_nmos_mirror_a
 print iin_nmos_mirror_b iout_nmos_mirror_b
-let ratio_pct = iout_nmos_mirror_b/(4*iin_nmos_mirror_b)*100
-print ratio_pct
+let ratio_pct_nmos_mirror_b = iout_nmos_mirror_b/(4*iin_nmos_mirror_b)*100
+print ratio_pct_nmos_mirror_b
 print iin_nmos_mirror_c iout_nmos_mirror_c
-let ratio_pct = iout_nmos_mirror_c/(2*iin_nmos_mirror_c)*100
-print ratio_pct
+let ratio_pct_nmos_mirror_c = iout_nmos_mirror_c/(2*iin_nmos_mirror_c)*100
+print ratio_pct_nmos_mirror_c
 print iin_pmos_mirror_a iout_pmos_mirror_a
-let ratio_pct = iout_pmos_mirror_a/(1*iin_pmos_mirror_a)*100
-print ratio_pct
+let ratio_pct_pmos_mirror_a = iout_pmos_mirror_a/(1*iin_pmos_mirror_a)*100
+print ratio_pct_pmos_mirror_a
 print iin_pmos_mirror_b iout_pmos_mirror_b
-let ratio_pct = iout_pmos_mirror_b/(4*iin_pmos_mirror_b)*100
-print ratio_pct
+let ratio_pct_pmos_mirror_b = iout_pmos_mirror_b/(4*iin_pmos_mirror_b)*100
+print ratio_pct_pmos_mirror_b
 print iin_pmos_mirror_c iout_pmos_mirror_c
-let ratio_pct = iout_pmos_mirror_c/(2*iin_pmos_mirror_c)*100
+let ratio_pct_pmos_mirror_c = iout_pmos_mirror_c/(2*iin_pmos_mirror_c)*100
+print ratio_pct_pmos_mirror_c
+* the row's one value a sample: nmos_mirror_a, the widest spread (2+2 fingers of 2u x 1u)
+let ratio_pct = ratio_pct_nmos_mirror_a
 print ratio_pct
 .endc
 

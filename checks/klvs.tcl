@@ -183,11 +183,13 @@ proc klvs::convert_netlist {text} {
 # ---------------------------------------------------------------------------
 
 proc klvs::find_python {} {
-    set cands {}
+    # $PYTHON_EXE if set (no silent fallback when it is wrong), else the
+    # project's /opt/eda/bin/python3.
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        lappend cands $::env(PYTHON_EXE)
+        set cands [list $::env(PYTHON_EXE)]
+    } else {
+        set cands [list /opt/eda/bin/python3]
     }
-    lappend cands /opt/eda/bin/python3
     foreach p $cands {
         if {[file executable $p]} { return $p }
         set q [auto_execok $p]

@@ -81,4 +81,6 @@ test mirror-order "reference units are spread among the outputs" -body {
     list [mirror::order 1 4] [mirror::order 2 4] [mirror::order 1 1]
 } -result {{O O R O O} {O R O O R O} {O R}}
 
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
+exit $failed

@@ -209,14 +209,20 @@ test ngspice-mirror {benches/mirror.sp at tt: each printed ratio_err_pct equals 
     set bad
 } -result {}
 
-test ngspice-mirror-mc {benches/mirror_mc.sp at tt (no mismatch): each printed ratio_pct equals the one from its printed currents} -body {
+test ngspice-mirror-mc {benches/mirror_mc.sp at tt (no mismatch): ratio_pct once, nmos_mirror_a's, and each ratio_pct_CELL from its currents} -body {
     set out [run_deck benches/mirror_mc.sp]
-    if {[llength [regexp -all -line -inline {^ratio_pct = .*$} $out]] != 6} {error "expected 6 ratio_pct lines:\n$out"}
+    set lines [regexp -all -line -inline "^ratio_pct = ($mirror_figures::num)\$" $out]
+    if {[llength $lines] != 2} {error "expected one ratio_pct line:\n$out"}
+    set single [lindex $lines 1]
     set bad {}
-    dict for {cell d} [mirror_figures::parse $out -figure ratio_pct -printed 1] {
-        set p [dict get $d printed]
+    dict for {cell d} [mirror_figures::parse $out -figure ratio_pct] {
+        if {![regexp -line "^ratio_pct_$cell = ($mirror_figures::num)\$" $out -> p]} {
+            lappend bad "$cell: no ratio_pct_$cell line"
+            continue
+        }
         if {![close_to $p [dict get $d ratio_pct] 1e-6]} {lappend bad "$cell: printed $p, from currents [dict get $d ratio_pct]"}
         if {abs($p - 100) > 1} {lappend bad "$cell: ratio $p % without mismatch"}
+        if {$cell eq "nmos_mirror_a" && ![close_to $single $p 1e-9]} {lappend bad "ratio_pct $single is not nmos_mirror_a's $p"}
     }
     set bad
 } -result {}

@@ -1,0 +1,49 @@
+# PAMPA primitive library and front-end channel
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK := ihp-sg13g2
+export PDK
+
+TCLSH ?= tclsh
+BUILD := build/primitives
+SETS := a b c
+FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring
+CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
+RINGS := $(filter %ring_a %ring_b %ring_c,$(CELLS))
+LIBRARY := $(wildcard primitives/lib/*.tcl) primitives/build.tcl
+
+.PHONY: all primitives unit klvs ringnet signoff test clean
+
+all: primitives
+
+primitives: $(CELLS:%=$(BUILD)/%.gds)
+
+define family_rule
+$(BUILD)/$(1)_%.gds: primitives/$(1).tcl primitives/$(1).sets $(LIBRARY)
+	$(TCLSH) primitives/build.tcl $(1) $$* $(BUILD)
+endef
+$(foreach family,$(FAMILIES),$(eval $(call family_rule,$(family))))
+
+unit: primitives
+	$(TCLSH) tests/all.tcl
+
+# each verdict is judged against signoff/pending afterwards, so a failing cell does not stop make
+build/klvs/%/verdict: $(BUILD)/%.gds
+	mkdir -p $(@D)
+	-$(TCLSH) checks/klvs.tcl $* $(BUILD)/$*.gds $(BUILD)/$*.spice $(@D) > $@.new 2>&1
+	tail -n 1 $@.new > $@
+
+klvs: $(CELLS:%=build/klvs/%/verdict)
+	$(TCLSH) checks/klvs_pending.tcl signoff/pending build/klvs $(CELLS)
+
+ringnet: primitives
+	$(TCLSH) checks/ringnet.tcl $(BUILD) build/ringnet $(RINGS)
+
+signoff: primitives
+	signoff run signoff/primitives.toml
+
+test: unit klvs ringnet signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* A cut-off extraction
+.subckt sub_ring_x ring
+%%%% 

@@ -1,0 +1,77 @@
+# PAMPA: LGAD timing front end on IHP SG13G2
+
+PAMPA is the charge-sensitive front end of a timing channel for a space-borne LGAD tracker, on the open IHP SG13G2 kit. The input device is an npn13G2. Its feedback combines cap_cmim and lv PMOS capacitors whose floating wells switch in as the output swings, so that 45 fC to 16 pC fit in one range. A reset path, an RC-CR shaper with shaping times of 10, 15, 25 and 45 ns, and a beta-multiplier bias with start-up and power-down complete the channel. Every cell of the channel is drawn by our own Magic generators in primitives/, and no kit macro or standard cell is used.
+
+Release 1 is the primitive library. The first four families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring) and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so twelve cells are built today.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands do everything:
+
+```
+make          # draws every primitive into build/primitives (layout, GDS and netlist)
+make test     # unit tests, our own checks, and signoff on each configuration
+```
+
+`make -j` is safe, because every cell, check and simulation runs in its own folder. CI runs `bash .ci/run`, which installs the Debian packages, checks that the other tools are present, runs `make test` stage by stage with the time of each, and prints the open list.
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command, which the project needs but does not contain. `make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which also names every cell, bench and fault of the specification that is not built yet. The channel's configuration, signoff/frontend.toml, comes with the first channel schematic, because signoff cannot judge an analog block without one; until then the channel's rows stay in signoff/pending.
+
+The locked files under signoff/ are copies of the project's lock and are never edited. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project root, and `signoff lock` compares them.
+
+## Primitive cells
+
+| Family | Cells | Ports | Parameters |
+|---|---|---|---|
+| nmos mirror | nmos_mirror_a, _b, _c | in, out, VSS | W and L per finger, reference fingers, ratio, design current |
+| pmos mirror | pmos_mirror_a, _b, _c | in, out, VDD | the same |
+| substrate ring | sub_ring_a, _b, _c | ring | inner width and height, ring width |
+| n-well ring | nwell_ring_a, _b, _c | ring | the same |
+
+`tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
+
+A mirror is one diffusion strip. The reference and output units (two fingers each, sharing a drain) are spread evenly along it, with a dummy gate tied to the rail at each end. The reference drains and the output drains run on two Metal2 tracks, and the reference track is tied to the gate bus on Metal1.
+
+## Checks of our own
+
+| Check | Command | Decides on |
+|---|---|---|
+| KLayout LVS | `make klvs` | the kit's run_lvs.py on each cell's GDS against its netlist |
+| Ring netlist | `make ringnet` | Magic's extraction of a ring holds no device and exactly the ports of its netlist |
+| Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed' |
+
+`tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, so the runner converts a copy of the netlist (X calls become M elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
+
+The ring families hold no device, and both signoff's LVS and the kit's deck refuse such a cell. checks/ringnet.tcl stands in for them, and their rows in signoff/pending say so.
+
+## Benches
+
+| Bench | Deck | Prints |
+|---|---|---|
+| mirror | benches/mirror.sp | ratio_err_pct of each mirror, with each output held at its reference's drain voltage |
+| mirror_mc | benches/mirror_mc.sp | ratio_pct of each mirror under mismatch, and ratio_pct of nmos_mirror_a as the row's figure |
+
+Each reference runs at about 0.2 V of overdrive at tt (the design currents are in the parameter sets and in the decks). tests/mirror_bench.test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
+
+## Tools
+
+| Tool | Where it comes from on this machine |
+|---|---|
+| signoff | /usr/local/bin, installed with the machine |
+| Magic 8.3, Netgen 1.5, KLayout 0.30, ngspice 45, xschem | /usr/local/bin, installed with the machine |
+| IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2 (PDK_ROOT is /opt/pdk) |
+| Python with the klayout module | $PYTHON_EXE (/opt/eda/bin/python3), for the kit's run_lvs.py |
+| tclsh 8.6 with tcllib, make, rsync | Debian packages tcl, tcllib, make and rsync, installed by .ci/run |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| primitives/ | one generator per family, shared drawing procedures in lib/, the parameter sets |
+| benches/ | ngspice decks of the primitive benches and their figure arithmetic |
+| checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check |
+| signoff/ | configuration, locked limits, open list |
+| doc/ | design notes and the review table |
+| tests/ | tcltest suites, tests/cases (our own inputs), tests/fixtures (files from elsewhere), tests/faults |
