@@ -30,15 +30,13 @@
 # w, l, m and ng are left as written (the kit reader uses w*m as total W and
 # ignores ng).
 #
-# The deck run is bounded by a generous wall-clock limit (KLVS_TIMEOUT
-# seconds, default 600) because run_lvs.py exposes no iteration limits of its
-# own; a time-out is a failure.  Tool: $PYTHON_EXE (default
+# The deck run has no time limit: run_lvs.py offers no limit by count, and
+# the project sets none by seconds.  Tool: $PYTHON_EXE (default
 # /opt/eda/bin/python3, which must import the klayout module) and the
 # `klayout` binary on PATH (run_lvs.py calls `klayout -b`).
 
 namespace eval klvs {
     variable deckdir {}
-    variable timeout_s 600
 }
 
 proc klvs::deck_dir {} {
@@ -198,58 +196,18 @@ proc klvs::find_python {} {
     return ""
 }
 
-# Run cmd (a list) with all output into outfile, bounded by timeout_s.
-# Returns {status code}: status is "exit" or "timeout" or "error".
-proc klvs::run_bounded {cmd outfile timeout_s} {
-    variable done
-    set setsid [auto_execok setsid]
-    if {$setsid ne ""} {
-        set cmd [list {*}$setsid {*}$cmd]
-    }
-    if {[catch {open |[list {*}$cmd 2>@1] r} ch]} {
-        return [list error $ch]
-    }
-    set out [open $outfile w]
-    fconfigure $ch -blocking 0 -translation binary
-    fconfigure $out -translation binary
-    set pids [pid $ch]
-    set done ""
-    fileevent $ch readable [list klvs::_pump $ch $out]
-    set timer [after [expr {int($timeout_s * 1000)}] {set ::klvs::done timeout}]
-    vwait ::klvs::done
-    after cancel $timer
-    if {$done eq "timeout"} {
-        foreach p $pids {
-            # the child leads its own process group (setsid): end the group
-            catch {exec kill -KILL -- -$p}
-            catch {exec kill -KILL $p}
-        }
-        catch {close $ch}
-        close $out
-        return [list timeout 0]
-    }
-    fconfigure $ch -blocking 1
-    set code 0
-    if {[catch {close $ch} msg opts]} {
+# Run cmd (a list) with all output into outfile.
+# Returns {status code}: status is "exit" or "error".
+proc klvs::run_logged {cmd outfile} {
+    if {[catch {exec {*}$cmd > $outfile 2>@1} msg opts]} {
         set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} {
-            set code [lindex $ec 2]
-        } elseif {[lindex $ec 0] eq "CHILDKILLED"} {
-            set code "killed [lindex $ec 2]"
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { return [list exit [lindex $ec 2]] }
+            CHILDKILLED { return [list exit "killed [lindex $ec 2]"] }
+            default     { return [list error [lindex [split $msg \n] 0]] }
         }
-        # "child wrote to stderr" cannot happen: stderr is merged (2>@1)
     }
-    close $out
-    return [list exit $code]
-}
-
-proc klvs::_pump {ch out} {
-    set data [read $ch]
-    if {$data ne ""} { puts -nonewline $out $data }
-    if {[eof $ch]} {
-        fileevent $ch readable {}
-        set ::klvs::done eof
-    }
+    return [list exit 0]
 }
 
 proc klvs::readfile {path} {
@@ -261,10 +219,6 @@ proc klvs::readfile {path} {
 
 # Returns {ok reason}.
 proc klvs::check {cell gds netlist rundir} {
-    variable timeout_s
-    if {[info exists ::env(KLVS_TIMEOUT)] && [string is double -strict $::env(KLVS_TIMEOUT)]} {
-        set timeout_s $::env(KLVS_TIMEOUT)
-    }
     if {$cell eq "" || ![regexp {^[A-Za-z0-9_][A-Za-z0-9_$-]*$} $cell]} {
         return [list 0 "bad cell name '$cell'"]
     }
@@ -315,10 +269,9 @@ proc klvs::check {cell gds netlist rundir} {
     set cmd [list $py $runlvs --layout=$lay --netlist=$cnet --run_dir=$rundir \
                  --topcell=$cell --run_mode=deep]
     set deckout [file join $rundir klvs_deck.out]
-    lassign [klvs::run_bounded $cmd $deckout $timeout_s] status code
-    switch -- $status {
-        error   { return [list 0 "cannot start deck: $code"] }
-        timeout { return [list 0 "deck timed out after ${timeout_s}s"] }
+    lassign [klvs::run_logged $cmd $deckout] status code
+    if {$status eq "error"} {
+        return [list 0 "cannot start deck: $code"]
     }
     if {$code ne "0"} {
         return [list 0 "deck exited $code (see $deckout)"]

@@ -155,15 +155,15 @@ test klvs-1.10 {wrong arguments fail with one line} -body {
 # ---------------------------------------------------------------------------
 
 test klvs-2.1 {log with the match line} -body {
-    klvs::log_verdict [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_match.log]]
+    klvs::log_verdict [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_match.txt]]
 } -result match
 
 test klvs-2.2 {log with the mismatch line} -body {
-    klvs::log_verdict [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_mismatch.log]]
+    klvs::log_verdict [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_mismatch.txt]]
 } -result mismatch
 
 test klvs-2.3 {cut-off log has no verdict} -body {
-    klvs::log_verdict [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_cut.log]]
+    klvs::log_verdict [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_cut.txt]]
 } -result none
 
 test klvs-2.4 {empty log has no verdict} -body {
@@ -172,11 +172,11 @@ test klvs-2.4 {empty log has no verdict} -body {
 
 test klvs-2.5 {decide: cut-off log fails even with a matching report} -body {
     set db "#%lvsdb-klayout\nZ(\n X(klvs_nmos KLVS_NMOS 1\n )\n)\n"
-    klvs::decide [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_cut.log]] $db klvs_nmos
+    klvs::decide [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_cut.txt]] $db klvs_nmos
 } -result {0 {deck log has no verdict}}
 
 test klvs-2.6 {decide: match needs the report's cross-reference too} -body {
-    set log [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_match.log]]
+    set log [::klvs_test::slurp [file join $::klvs_test::cases klvs_log_match.txt]]
     list [klvs::decide $log "#%lvsdb-klayout\nZ(\n X(klvs_nmos KLVS_NMOS 1\n )\n)\n" klvs_nmos] \
          [lindex [klvs::decide $log "#%lvsdb-klayout\nZ(\n X(klvs_nmos KLVS_NMOS X\n )\n)\n" klvs_nmos] 0] \
          [lindex [klvs::decide $log "#%lvsdb-klayout\nJ(\n X(klvs_nmos\n )\n)\n" klvs_nmos] 0] \

@@ -17,7 +17,7 @@ make test     # unit tests, our own checks, and signoff on each configuration
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs but does not contain. `make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which also names every cell, bench and fault of the specification that is not built yet. The channel's configuration, signoff/frontend.toml, comes with the first channel schematic, because signoff cannot judge an analog block without one; until then the channel's rows stay in signoff/pending.
+The project's sign-off is the machine's `signoff` command, which the project needs but does not contain. `make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which also names every cell, bench and fault of the specification that is not built yet. The channel's configuration, signoff/frontend.toml, comes with the first channel schematic. signoff does run a configuration with no layout and no schematic, but it then finds nothing failing under the channel's drc, lvs, pex and fault rows and asks for them to be removed, and the channel needs those rows back once its layout exists. Until then the channel's rows stay in signoff/pending and are not run.
 
 The locked files under signoff/ are copies of the project's lock and are never edited. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project root, and `signoff lock` compares them.
 
