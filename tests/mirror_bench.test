@@ -227,6 +227,69 @@ test ngspice-mirror-mc {benches/mirror_mc.sp at tt (no mismatch): ratio_pct once
     set bad
 } -result {}
 
+# parameter sets as the generators read them: cell -> {ratio current}
+proc sets_table {} {
+    set table {}
+    foreach family {nmos_mirror pmos_mirror} {
+        set f [open [file join $::root primitives $family.sets]]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^\s*(#|$)} $line]} continue
+            set params [lassign $line name]
+            dict set table ${family}_$name [list [dict get $params ratio] [dict get $params current]]
+        }
+        close $f
+    }
+    return $table
+}
+
+# reference currents of a deck: cell -> amperes
+proc deck_currents {deck} {
+    set units {u 1e-6 n 1e-9 m 1e-3}
+    set f [open [file join $::root $deck]]; set text [read $f]; close $f
+    set found {}
+    foreach {- kind letter value scale} [regexp -all -line -inline {^Iref_([np])([abc])\s+\S+\s+\S+\s+([0-9.]+)([unm]?)\s*$} $text] {
+        set amps [expr {$value * ($scale eq "" ? 1 : [dict get $units $scale])}]
+        dict set found [expr {$kind eq "n" ? "nmos" : "pmos"}]_mirror_$letter $amps
+    }
+    return $found
+}
+
+test sets-bench-currents {each bench drives every mirror at its parameter set's current} -body {
+    set bad {}
+    foreach deck {benches/mirror.sp benches/mirror_mc.sp} {
+        set currents [deck_currents $deck]
+        dict for {cell params} [sets_table] {
+            if {![dict exists $currents $cell]} { lappend bad "$deck: no Iref for $cell"; continue }
+            set want [lindex $params 1]
+            set got [dict get $currents $cell]
+            if {![close_to $got $want 1e-9]} { lappend bad "$deck: $cell at $got A, its set says $want A" }
+        }
+    }
+    set bad
+} -result {}
+
+test sets-drawn-ratios {the figures' ratio table is the parameter sets' ratios} -body {
+    set bad {}
+    dict for {cell params} [sets_table] {
+        set drawn [dict get $mirror_figures::drawn $cell]
+        if {$drawn != [lindex $params 0]} { lappend bad "$cell: table $drawn, set [lindex $params 0]" }
+    }
+    list [dict size [sets_table]] $bad
+} -result {6 {}}
+
+test sets-currents-order {the current parse tells 28u and 56u apart in both orders} -body {
+    set deck [file join [makeDirectory sets_order] order.sp]
+    set f [open $deck w]
+    puts $f "title\nIref_na a b 56u\nIref_nb c d 28u\n"
+    close $f
+    set first [deck_currents $deck]
+    set f [open $deck w]
+    puts $f "title\nIref_na a b 28u\nIref_nb c d 56u\n"
+    close $f
+    list [dict get $first nmos_mirror_a] [dict get $first nmos_mirror_b] \
+        [dict get [deck_currents $deck] nmos_mirror_a] [dict get [deck_currents $deck] nmos_mirror_b]
+} -result {5.6e-5 2.8e-5 2.8e-5 5.6e-5}
+
 # exit non-zero on any failure, for CI
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
