@@ -53,7 +53,7 @@ The ring families hold no device, and both signoff's LVS and the kit's deck refu
 | mirror | benches/mirror.sp | ratio_err_pct of each mirror, with each output held at its reference's drain voltage |
 | mirror_mc | benches/mirror_mc.sp | ratio_pct of each mirror under mismatch, and ratio_pct of nmos_mirror_a as the row's figure |
 
-Each reference runs at about 0.2 V of overdrive at tt (the design currents are in the parameter sets and in the decks). tests/mirror_bench.test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
+Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
 ## Tools
 
@@ -74,4 +74,4 @@ Each reference runs at about 0.2 V of overdrive at tt (the design currents are i
 | checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check |
 | signoff/ | configuration, locked limits, open list |
 | doc/ | design notes and the review table |
-| tests/ | tcltest suites, tests/cases (our own inputs), tests/fixtures (files from elsewhere), tests/faults |
+| tests/ | tcltest suites and their inputs in tests/cases |
