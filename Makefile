@@ -43,7 +43,18 @@ ringnet: primitives
 signoff: primitives
 	signoff run signoff/primitives.toml
 
-test: unit klvs ringnet signoff
+# stages in order, each timed, stopping at the first that fails
+STAGES := unit klvs ringnet signoff
+test: primitives
+	@for stage in $(STAGES); do \
+	    start=$$(date +%s); \
+	    echo "== stage $$stage"; \
+	    if ! $(MAKE) --no-print-directory $$stage; then \
+	        echo "== stage $$stage: FAILED after $$(( $$(date +%s) - start )) s"; \
+	        exit 1; \
+	    fi; \
+	    echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build
