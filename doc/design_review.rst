@@ -1,11 +1,11 @@
 Design review
 =============
 
-This is the project's table of the ten findings in the design review of the
-plan: for each, the case that failed, its severity, the fix that the design now
-carries (see the plan) and the test or run that must cover it. Nothing that
-covers a finding is built yet, so every row says "not built yet". When a test
-or run is built, its row names it in place of that.
+The plan of the channel was reviewed before any part of it was drawn, and
+each of the ten findings changed the design. The table gives the case that
+failed, how much it matters, the change that the design now carries and the test
+or run that must show it. No such test is built yet, so each row says "not built yet" until its test
+exists and is named in its place.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
