@@ -56,7 +56,7 @@ puts $channel [list set parameters $parameters]
 puts $channel [list set folder $run]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror} {
+    foreach library {params draw netlist mirror ring} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

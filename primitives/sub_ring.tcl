@@ -1,11 +1,3 @@
 # Substrate ring generator, sourced by primitives/build.tcl inside Magic
 
-set parameters [params::check_ring $parameters]
-set width [dict get $parameters width]
-set height [dict get $parameters height]
-set ring [dict get $parameters ring]
-load $cell -silent
-draw::sub_ring 0 0 $width $height $ring
-draw::pin ring metal1 [expr {-$ring}] [expr {-$ring}] 0 0 1
-draw::write $cell $folder
-netlist::write [file join $folder $cell.spice] $cell {ring} {} primitives/sub_ring.tcl
+ring::build sub_ring $cell $folder $parameters primitives/sub_ring.tcl
