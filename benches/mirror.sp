@@ -1,12 +1,6 @@
-* PAMPA primitives: current mirror ratio error at equal drain voltages, six mirrors
-* Each reference is driven with the design current of its parameter set:
-*   nmos_mirror_a 28u  nmos_mirror_b 28u  nmos_mirror_c 56u   (about 0.2 V overdrive at tt)
-*   pmos_mirror_a 15u  pmos_mirror_b 15u  pmos_mirror_c 15u
-* Each output is held at its own reference's drain voltage by a unity VCVS, through a 0 V source
-* that measures the output current; a 0 V source in series with each reference measures the input.
-* signoff supplies models, temperature, corner, {vdd} and the cells' netlists.
-* Printed per mirror, in this order: iin_CELL and iout_CELL in A, then ratio_err_pct,
-* the absolute error of Iout/(ratio*Iin) against 1, in percent (benches/mirror_figures.tcl redoes it).
+* PAMPA primitives: mirror ratio error at equal drain voltages, six mirrors
+* Each output is held at its reference's drain voltage by a unity VCVS. The design currents
+* must equal the parameter sets' (tests/mirror_bench.test compares them).
 
 VDD vdd 0 {vdd}
 

@@ -1,14 +1,6 @@
-* PAMPA primitives: current mirror ratio under mismatch, one sample a run, six mirrors
-* Each reference is driven with the design current of its parameter set:
-*   nmos_mirror_a 28u  nmos_mirror_b 28u  nmos_mirror_c 56u   (about 0.2 V overdrive at tt)
-*   pmos_mirror_a 15u  pmos_mirror_b 15u  pmos_mirror_c 15u
-* Each output is held at its own reference's drain voltage by a unity VCVS, through a 0 V source
-* that measures the output current; a 0 V source in series with each reference measures the input.
-* signoff supplies models, temperature, corner, {vdd} and the cells' netlists.
-* Printed per mirror, in this order: iin_CELL and iout_CELL in A, then ratio_pct_CELL,
-* the signed Iout/(ratio*Iin) in percent (about 100); last, ratio_pct once (nmos_mirror_a's),
-* since signoff's statistic takes one value a sample. signoff runs one mismatch sample a run:
-* it sets the seed and the kit's mismatch models (mos_*_mismatch), so this deck adds nothing for it.
+* PAMPA primitives: mirror ratio under mismatch, six mirrors
+* ratio_pct is printed once more for nmos_mirror_a alone, because signoff's statistic takes one
+* value a sample. The seed and the mismatch models come from signoff.
 
 VDD vdd 0 {vdd}
 
