@@ -26,6 +26,7 @@ foreach {name pattern} {
     kit        {unknown kit nokit}
     odd        {fingers must be even}
     off_grid   {off the 0.005 um grid}
+    w_tracks   {parameter w = 1.05 leaves no room for two drain tracks}
 } {
     test mirror-refuses-$name "nmos mirror refuses $name" -body {
         refused nmos_mirror $name bad_mirror.sets $pattern
@@ -75,6 +76,16 @@ test mirror-netlist "nmos_mirror_b has 2 reference, 8 output and 2 dummy fingers
         [regexp -all -line {^XD\d+ VSS VSS VSS VSS } $text] \
         [file exists [file join $folder nmos_mirror_b.gds]]
 } -result {0 1 2 8 2 1}
+
+test mirror-narrowest "the narrowest allowed finger, at the shortest l, is drawn for both families" -body {
+    set drawn {}
+    foreach family {nmos_mirror pmos_mirror} {
+        set folder [makeDirectory narrow_$family]
+        lassign [build $family narrow $folder [file join $cases narrow_mirror.sets]] status output
+        lappend drawn $status [file exists [file join $folder ${family}_narrow.gds]]
+    }
+    set drawn
+} -result {0 1 0 1}
 
 test mirror-order "reference units are spread among the outputs" -body {
     source [file join $root primitives lib mirror.tcl]

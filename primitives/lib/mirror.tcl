@@ -1,9 +1,12 @@
 # Interdigitated mirror in one diffusion strip, shared by the nmos and pmos families
 
 namespace eval mirror {
-    variable end 0.36
-    variable gap 0.40
     variable clearance 0.6
+    # device generator geometry: end region, shared region, contact centre from the gate
+    variable end 0.34
+    variable shared 0.38
+    variable column 0.19
+    variable probes 0
 }
 
 # Units of two fingers each, the reference spread evenly among the outputs
@@ -17,92 +20,105 @@ proc mirror::order {reference output} {
     return $units
 }
 
-proc mirror::stripe {x1 x2 y1 y2} {
-    set center [expr {($x1 + $x2) / 2.0}]
-    return [list [expr {$center - 0.11}] $y1 [expr {$center + 0.11}] $y2]
+# Device generator parameters, every via left to our own routing
+proc mirror::generator_parameters {w l fingers top} {
+    return [list w $w l $l m 1 nf $fingers guard 0 topc $top botc [expr {!$top}] \
+        conn_gates 1 full_metal 1 doports 0 viasrc 0 viadrn 0 viagate 0]
+}
+
+# Diffusion box of a generated device placed with its lower left at the origin
+proc mirror::diffusion_box {device parameters diffusion} {
+    variable probes
+    set probe mirror_probe[incr probes]
+    load $probe -silent
+    box 0 0 0 0
+    magic::gencell sg13g2::$device probe {*}$parameters
+    load $probe -silent
+    select clear
+    flatten ${probe}_flat
+    load ${probe}_flat -silent
+    select top cell
+    select area $diffusion
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# Place a generated device in cell target so that its diffusion starts at x, y
+proc mirror::place {target device parameters diffusion name x y} {
+    lassign [diffusion_box $device $parameters $diffusion] x1 y1
+    load $target -silent
+    box [draw::snap [expr {$x - $x1}]] [draw::snap [expr {$y - $y1}]] \
+        [draw::snap [expr {$x - $x1}]] [draw::snap [expr {$y - $y1}]]
+    magic::gencell sg13g2::$device $name {*}$parameters
+    load $target -silent
 }
 
 proc mirror::draw {cell parameters type} {
-    variable end
-    variable gap
     variable clearance
+    variable end
+    variable shared
+    variable column
 
     set w [dict get $parameters w]
     set l [dict get $parameters l]
+    set device [dict get $parameters device]
     set ring [expr {$type eq "n" ? 0.6 : 0.7}]
     set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
     set units [order [expr {[dict get $parameters fingers] / 2}] \
         [expr {[dict get $parameters fingers] / 2 * [dict get $parameters ratio]}]]
+    set fingers [expr {2 * [llength $units]}]
 
-    # gate sequence and the diffusion between gates
-    set gates [list D]
-    set regions [list end S]
-    foreach unit $units {
-        lappend gates $unit $unit
-        lappend regions D$unit S
-    }
-    lappend gates D
-    lappend regions end
+    # strip of all units, and a dummy sharing each end column
+    set strip [generator_parameters $w $l $fingers 1]
+    set dummy [generator_parameters $w $l 1 0]
+    set length [expr {2 * $end + $fingers * $l + ($fingers - 1) * $shared}]
+    set x0 [expr {$l + $shared}]
+    set right_dummy [expr {$x0 + $length - 2 * $end + $shared}]
+    set total [expr {2 * $x0 + $length}]
+    set devices ${cell}_devices
+    place $devices $device $strip $diffusion strip $x0 0
+    place $devices $device $dummy $diffusion dummy_left 0 0
+    place $devices $device $dummy $diffusion dummy_right $right_dummy 0
+    load $devices -silent
 
-    set x 0.0
-    set spans {}
-    set gate_x {}
-    foreach region $regions gate [concat $gates [list {}]] {
-        set width [expr {$region eq "end" ? $end : $gap}]
-        lappend spans [list $region $x [expr {$x + $width}]]
-        set x [expr {$x + $width}]
-        if {$gate ne ""} {
-            lappend gate_x [list $gate $x [expr {$x + $l}]]
-            set x [expr {$x + $l}]
-        }
-    }
-    set length $x
-
+    # the routing below assumes the generator's spacings
+    select clear
+    flatten $cell
     load $cell -silent
-    draw::rect $diffusion 0 0 $length $w
-
-    # gates, dummies tied down to the rail
-    set first ""
-    set last ""
-    set pad [expr {max($l, 0.30)}]
-    foreach entry $gate_x {
-        lassign $entry kind x1 x2
-        if {$kind eq "D"} {
-            set center [expr {($x1 + $x2) / 2.0}]
-            draw::rect poly $x1 -0.25 $x2 [expr {$w + 0.18}]
-            draw::rect poly [expr {$center - $pad / 2.0}] -0.55 [expr {$center + $pad / 2.0}] -0.25
-            draw::rect pc [expr {$center - 0.08}] -0.48 [expr {$center + 0.08}] -0.32
-        } else {
-            draw::rect poly $x1 -0.18 $x2 [expr {$w + 0.40}]
-            if {$first eq ""} {set first $x1}
-            set last $x2
-        }
+    select top cell
+    select area $diffusion
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    if {abs($x1) > 0.003 || abs($y1) > 0.003 || abs($x2 - $total) > 0.003 || abs($y2 - $w) > 0.003} {
+        error "generated devices cover $x1 $y1 $x2 $y2, expected 0 0 $total $w"
     }
 
-    # gate bus
-    draw::rect poly $first [expr {$w + 0.40}] $last [expr {$w + 0.70}]
-    draw::rect pc [expr {$first + 0.07}] [expr {$w + 0.47}] [expr {$last - 0.07}] [expr {$w + 0.63}]
-    draw::rect metal1 [expr {$first + 0.02}] [expr {$w + 0.42}] [expr {$last - 0.02}] [expr {$w + 0.68}]
-
-    # source and drain contacts
+    # contact columns of the strip, sources even and drains odd
+    set centers {}
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lappend centers [expr {$x0 + $end + $finger * ($l + $shared) - $column}]
+    }
+    lappend centers [expr {$x0 + $length - $end + $column}]
     set drains {R {} O {}}
-    foreach entry $spans {
-        lassign $entry region x1 x2
-        if {$region eq "end"} {
-            set x1 [expr {$x1 == 0 ? 0.04 : $x2 - 0.26}]
-            set x2 [expr {$x1 + 0.22}]
-        }
-        lassign [stripe $x1 $x2 0 0] left - right -
-        set center [expr {($left + $right) / 2.0}]
-        draw::rect $contact [expr {$center - 0.08}] 0.07 [expr {$center + 0.08}] [expr {$w - 0.07}]
-        if {[string index $region 0] eq "D"} {
-            draw::rect metal1 $left 0.02 $right [expr {$w - 0.02}]
-            dict lappend drains [string index $region 1] $center
+    set sources [list [expr {$end - $column}] [expr {$right_dummy + $end + $l + $column}]]
+    set index 0
+    foreach center $centers {
+        if {$index % 2} {
+            dict lappend drains [lindex $units [expr {$index / 2}]] $center
         } else {
-            draw::rect metal1 $left -0.20 $right [expr {$w - 0.02}]
+            lappend sources $center
         }
+        incr index
+    }
+
+    # sources down to the rail bus
+    set left [expr {-$clearance}]
+    set right [expr {$total + $clearance}]
+    draw::rect metal1 $left -0.60 $right -0.20
+    foreach center $sources {
+        draw::rect metal1 [expr {$center - 0.13}] -0.20 [expr {$center + 0.13}] 0.10
     }
 
     # drain tracks on metal2, the reference on top
@@ -118,18 +134,16 @@ proc mirror::draw {cell parameters type} {
         draw::rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     }
 
-    # diode connection of the reference
+    # diode connection of the reference, up to the gate row
     set center [lindex [dict get $drains R] 0]
     set y [dict get $tracks R]
-    draw::rect metal2 [expr {$center - 0.13}] [expr {$y - 0.13}] [expr {$center + 0.13}] [expr {$w + 0.72}]
-    draw::rect via1 [expr {$center - 0.10}] [expr {$w + 0.45}] [expr {$center + 0.10}] [expr {$w + 0.65}]
+    draw::rect metal2 [expr {$center - 0.13}] [expr {$y - 0.13}] [expr {$center + 0.13}] [expr {$w + 0.41}]
+    draw::rect metal1 [expr {$center - 0.15}] [expr {$w + 0.11}] [expr {$center + 0.15}] [expr {$w + 0.41}]
+    draw::rect via1 [expr {$center - 0.10}] [expr {$w + 0.16}] [expr {$center + 0.10}] [expr {$w + 0.36}]
 
-    # rail bus into the ring
-    set left [expr {-$clearance}]
-    set right [expr {$length + $clearance}]
+    # ring
     set bottom [expr {-0.60 - $clearance}]
     set top [expr {$w + 0.70 + $clearance}]
-    draw::rect metal1 $left -0.60 $right -0.20
     if {$type eq "n"} {
         draw::sub_ring $left $bottom $right $top $ring
     } else {

@@ -122,8 +122,8 @@ proc params::check_mirror {set device} {
     variable wmin
     set w [number $set w $wmin]
     set l [number $set l $lmin]
-    if {$w < 1.0} {
-        fail "parameter w = $w leaves no room for two drain tracks (1.0 um at least)"
+    if {$w < 1.1} {
+        fail "parameter w = $w leaves no room for two drain tracks (1.1 um at least)"
     }
     on_grid w $w
     on_grid l $l

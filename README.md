@@ -32,7 +32,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
-A mirror is one diffusion strip. The reference and output units (two fingers each, sharing a drain) are spread evenly along it, with a dummy gate tied to the rail at each end. The reference drains and the output drains run on two Metal2 tracks, and the reference track is tied to the gate bus on Metal1.
+A mirror is one diffusion strip drawn by Magic's sg13g2 device generator as a single multi-finger device, so the reference and output units (two fingers each, sharing a drain) share their source columns. The reference units are spread evenly among the outputs. A one-finger dummy from the same generator overlaps each end column, and its gate is contacted from below onto the rail. The generated devices are flattened into the cell, and our own routing takes the reference drains and the output drains onto two Metal2 tracks and ties the reference track to the gate row. The two tracks need a finger at least 1.1 um wide.
 
 ## Checks of our own
 
