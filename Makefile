@@ -13,7 +13,7 @@ CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
 RINGS := $(filter %ring_a %ring_b %ring_c,$(CELLS))
 LIBRARY := $(wildcard primitives/lib/*.tcl) primitives/build.tcl
 
-.PHONY: all primitives unit klvs ringnet signoff test clean
+.PHONY: all primitives unit klvs ringnet ringcheck signoff test clean
 
 all: primitives
 
@@ -40,11 +40,22 @@ klvs: $(CELLS:%=build/klvs/%/verdict)
 ringnet: primitives
 	$(TCLSH) checks/ringnet.tcl $(BUILD) build/ringnet $(RINGS)
 
+# every cell of a family that has a ring list, all verdicts printed before the status
+RING_FAMILIES := $(basename $(notdir $(wildcard primitives/*.rings)))
+ringcheck: primitives
+	@status=0; \
+	for family in $(RING_FAMILIES); do \
+	    for set in $(SETS); do \
+	        $(TCLSH) checks/ringcheck.tcl $(BUILD)/$${family}_$$set.mag primitives/$$family.rings $$set || status=1; \
+	    done; \
+	done; \
+	exit $$status
+
 signoff: primitives
 	signoff run signoff/primitives.toml
 
 # stages in order, each timed, stopping at the first that fails
-STAGES := unit klvs ringnet signoff
+STAGES := unit klvs ringnet ringcheck signoff
 test: primitives
 	@for stage in $(STAGES); do \
 	    start=$$(date +%s); \

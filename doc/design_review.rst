@@ -4,8 +4,8 @@ Design review
 The plan of the channel was reviewed before any part of it was drawn, and
 each of the ten findings changed the design. The table gives the case that
 failed, how much it matters, the change that the design now carries and the test
-or run that must show it. No such test is built yet, so each row says "not built yet" until its test
-exists and is named in its place.
+or run that must show it. A row says "not built yet" until its test exists and
+is named in its place.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -94,8 +94,16 @@ exists and is named in its place.
      - Each ring is checked on its own, its own taps (p+ or n+) as walls. The
        required rings stand in a committed list, not written by the
        generator. The channel's ring fault opens the ring around Q1.
-     - Not built yet: ring_open on the channel, ring_open and ring_missing on
-       the primitives, and the ring check's tcltest cases.
+     - Primitives: checks/ringcheck.tcl with the required rings in
+       primitives/FAMILY.rings, run by ``make ringcheck`` on every built
+       cell that has a list. tests/ringcheck.test holds a closed ring, a
+       one-unit gap in each side, a device outside its ring, an n-well ring
+       with a gap, p+ and n+ rings standing in for each other, an opened and
+       a missing inner ring inside a closed outer one, two nested rings of
+       unequal size opened in turn with both orders of layout and list, and
+       unreadable inputs. The faults ring_open and ring_missing of
+       signoff/primitives.toml are caught in signoff's faults check. Not
+       built yet: ring_open on the channel.
    * - 9
      - Cutting only the fold source to a tenth (26 uA) puts it below the
        sink. The CSA sits at 0 V, the 10% and 90% measures fail and the run
@@ -117,46 +125,83 @@ exists and is named in its place.
      - Not built yet: CI's printed stage times on 2 cores, and the measured
        time of one charge transient on the first extracted channel.
 
-Cases from the second review
-----------------------------
+Findings of the second review
+-----------------------------
 
-Three more cases came from the second review. None of the parts they concern
-is built yet. Each row gives the rule that the part must obey when it is
-built.
+The second review looked at power pulsing, the servo and the shaping time.
+Its findings reshaped the reset path, and the rows that they needed were added
+to the specification.
 
-.. list-table:: Cases from the second review
+.. list-table:: Findings of the second review
    :header-rows: 1
-   :widths: 4 36 12 48
+   :widths: 4 30 14 30 22
 
    * - #
      - Failing case
-     - Status
-     - Rule for the part when built
-   * - 1
-     - After EN rises, the floating n-wells of the feedback arrays find their
-       way back to V_NW only through the high-value bias element. For
-       milliseconds after a power pulse the arrays invert too early and the
-       gain is low, yet enable_settle passes, since it looks only at the bias
-       currents and the baselines.
-     - not built yet
-     - During POR and RST, low-resistance switches drive the wells to V_NW.
-       The enable and ramp benches inject 97 fC and 16 pC 2 us after the
-       start and hold them to the sensitivity and rail limits.
-   * - 2
-     - The DC servo supplies the base current (0.9 uA out of a 2 uA tail),
-       which gives it about 5 to 12 uS of transconductance. With Cf 1.2 pF
-       the CSA step then decays in 100 to 240 ns, and OUT at 45 ns shaping is
-       22% low and undershoots by 22 to 31% of its peak.
-     - not built yet
-     - The base current comes from a slow loop. The transconductance at signal
-       speed is made small enough that the decay is well above 1 us. The
-       charge bench prints the OUT undershoot at 45 ns and holds it to a
-       limit.
-   * - 3
-     - No bench measures the shaping time, and the 15 ns setting is never
-       simulated. A wrong tap switch, or a transmission gate too weak at
-       1.08 V and -40 C, would pass every row.
-     - not built yet
-     - A bench sets each of the four SHAPE codes at every corner, prints the
-       OUT peaking time for a small and a large charge, and fails outside a
-       stated tolerance around each nominal shaping time.
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 11
+     - With EN low for milliseconds the floating array wells drift. The servo
+       settles the CSA within 2 us, but the wells come back only through the
+       high-value element, and 97 fC read 2 us after EN is under 0.70 mV/fC.
+     - binding: sensitivity after every power pulse
+     - Switches tie the wells to a driven V_NW (about 50 uA) while POR or RST
+       is high and until the boost window ends.
+     - Not built yet: enable_sensitivity, enable_rails, ramp_sensitivity and
+       ramp_rails, from the wells at VSS.
+   * - 12
+     - A servo that carries the base current has about 12 uS, so a 45 fC step
+       decays in 100 to 240 ns, and OUT at 45 ns peaks 22% low and undershoots
+       by 22 to 31%.
+     - binding: a second hit reads low
+     - The servo is split into a weak fast path that sets T = Cf/gm and a slow
+       integrating path that carries the DC current.
+     - Not built yet: out_undershoot.
+   * - 13
+     - No bench measured the shaping time, so a wrong tap or a weak tap gate
+       at 1.08 V and -40 C would ship unseen.
+     - binding: four shaping times
+     - A shaping bench over every code and corner. Each tap gate stays under
+       2% of the segment that it shorts.
+     - Not built yet: shape_peak.
+   * - 14
+     - After POR the CSA sits 60 to 220 mV from V_BL, and a 2.5 us servo
+       closes that in 6 to 25 us. An open-loop preset of the integrator would
+       have to match the base current within 7 nA.
+     - binding: enable_settle, ramp_fast
+     - Fast and slow paths at about 40 times their gain during POR, RST and a
+       0.5 us boost window after each, no preset, wells released at the end
+       of the window.
+     - Not built yet: enable_settle, ramp_fast and enable_sensitivity.
+   * - 15
+     - Both shaper time constants equal to the code put the peaking time 27
+       to 55% late at ss_hot.
+     - binding: shape_peak at ss_hot and ss_cold
+     - Peaking time measured from the start of the pulse, time constants
+       centred below nominal, tap-gate resistance in the 10 ns budget.
+     - Not built yet: shape_peak at the five corners.
+   * - 16
+     - Transients that stop a few shaping times after the peak never see the
+       undershoot, so a servo with T of 0.4 us reads 0.17% and passes.
+     - binding row blind to its own fault
+     - 45 ns transients run 12 shaping times past the pulse or until the
+       minimum is bracketed, and print a failing value otherwise. T is sized
+       at the wcs passives (2.8 us).
+     - Not built yet: out_undershoot, and a test patch with a four times
+       faster fast path that the row must catch.
+   * - 17
+     - A weak fast path and a source-only slow path remove 16 pC at 0.3 to
+       1.2 uA, the integrator winds up, and the CSA returns after 115 to
+       400 us.
+     - stretch: recovery
+     - Integrator held outside the high-gain range, a large-signal path
+       limited to a 2.8 us slope of the step, tau_i at least 10 T.
+     - Not built yet: the recovery row and a recovery run on the schematic.
+   * - 18
+     - Leakage of a hole-collecting electrode flows into IN with the signal's
+       sign, and a source-only slow path saturates once it exceeds the base
+       current (0.11 uA at ff_cold).
+     - no row fails, the channel fails with a leaky sensor
+     - Push-pull slow path, a weak-inversion PMOS source and NMOS sink.
+     - Not built yet: leakage_sensitivity.

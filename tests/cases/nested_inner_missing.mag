@@ -1,0 +1,18 @@
+magic
+tech ihp-sg13g2
+timestamp 1797968892
+<< nmos >>
+rect 20 20 40 40
+<< nemitter >>
+rect 130 130 150 150
+<< ptapdiff >>
+rect 0 0 200 10
+rect 0 190 200 200
+rect 0 10 10 190
+rect 190 10 200 190
+<< labels >>
+rlabel metal1 0 0 10 10 0 VSS
+port 1 nsew
+<< properties >>
+string GENERATOR tests/cases/ring_cases.tcl
+<< end >>

@@ -40,11 +40,22 @@ A mirror is one diffusion strip drawn by Magic's sg13g2 device generator as a si
 |---|---|---|
 | KLayout LVS | `make klvs` | the kit's run_lvs.py on each cell's GDS against its netlist |
 | Ring netlist | `make ringnet` | Magic's extraction of a ring holds no device and exactly the ports of its netlist |
+| Ring check | `make ringcheck` | each ring listed in primitives/FAMILY.rings encloses its devices, on the built .mag |
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed' |
 
 `tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, so the runner converts a copy of the netlist (X calls become M elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
 
 The ring families hold no device, and both signoff's LVS and the kit's deck refuse such a cell. checks/ringnet.tcl stands in for them, and their rows in signoff/pending say so.
+
+### Ring check
+
+A guard ring that is opened or missing passes DRC and LVS, so we check the rings ourselves. Each family with rings has a committed list beside its generator, primitives/FAMILY.rings, with one line for each ring that a cell must have: the set, the ring's name, its taps (`substrate` for p+ taps, `nwell` for n+ taps) and the device layers it encloses (Magic's names, such as nmos or pmos). The generator never writes this list.
+
+`tclsh checks/ringcheck.tcl MAG RINGS SET` reads a flat .mag and checks each listed ring on its own. The tap rectangles of the ring's kind are grouped into connected pieces, and the ring is the largest piece whose bounding box holds one of its devices and no other device. A piece around foreign devices belongs to another ring, so an inner ring can't hide behind the outer one. The ring's rectangles are the walls, the grid is made of their own edges and the devices' edges, and a flood starts just outside. The check prints one line a ring, `closed`, `ring open` when the flood reaches a listed device, or `ring missing` when no piece qualifies, and exits 1 unless every ring is closed. A ring therefore passes only when one connected piece of its taps encloses every listed device and its bounding box holds no other device. A file that can't be read, a subcell, a set with no ring line, or a ring whose devices are absent fails as well.
+
+The faults ring_open and ring_missing in signoff/primitives.toml are patches in tests/faults. The first opens a 0.4 um gap in the substrate ring of nmos_mirror_a, the second draws the pmos mirrors without their n-well ring, and signoff expects `make ringcheck` to fail and print "ring open" or "ring missing" on the patched copy.
+
+Devices are picked by layer alone, which serves a primitive with one ring. The channel, with several rings around devices of one kind, will need a way to name devices by place as well.
 
 ## Benches
 
