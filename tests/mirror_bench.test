@@ -127,8 +127,7 @@ test fail-unknown {a mirror not in the table fails} -body {
 } -returnCodes error -match glob -result {*not a known mirror*}
 
 # ---------------------------------------------------------------- through ngspice
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice]
+source [file join $root tests deck.tcl]
 
 # the cells' netlists: build/primitives when all six are built, else stand-ins of the generators' form
 proc netlists {dir} {
@@ -158,37 +157,8 @@ proc netlists {dir} {
     return $out
 }
 
-# run DECK at tt as signoff would (models, vdd, temperature and cells after the title line)
 proc run_deck {deck} {
-    global models root
-    set ngspice [auto_execok ngspice]
-    if {$ngspice eq ""} {error "ngspice is not on PATH: the deck cannot be checked"}
-    if {![file exists [file join $models .spiceinit]]} {error "no kit models at $models"}
-    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set dir [file join $tmp mirror_bench_[pid]_[clock clicks]]
-    file mkdir $dir
-    file copy [file join $models .spiceinit] $dir
-    set fh [open [file join $root $deck]]; set lines [split [read $fh] \n]; close $fh
-    set head [list ".lib cornerMOSlv.lib mos_tt" ".param vdd=1.2" ".temp 27"]
-    foreach f [netlists $dir] {lappend head ".include $f"}
-    set fh [open [file join $dir deck.sp] w]
-    puts $fh [join [concat [lrange $lines 0 0] $head [lrange $lines 1 end]] \n]
-    close $fh
-    set ::env(PDK) ihp-sg13g2
-    set ::env(PDK_ROOT) [file dirname [file dirname [file dirname $models]]]
-    set here [pwd]
-    cd $dir
-    try {
-        set code [catch {exec {*}$ngspice -b deck.sp 2>@1} out]
-    } finally {
-        cd $here
-        file delete -force $dir
-    }
-    if {$code} {error "ngspice failed on $deck:\n$out"}
-    if {[regexp -line -nocase {^\s*(error\M|.*\merror:|.*could not find|.*cannot open|.*no such).*$} $out bad]} {
-        error "ngspice reported a problem on $deck: $bad"
-    }
-    return $out
+    deck::run $::root $deck netlists
 }
 
 test ngspice-mirror {benches/mirror.sp at tt: each printed ratio_err_pct equals the one from its printed currents} -body {
