@@ -17,6 +17,7 @@ set checks {
     pmos_mirror {check_mirror sg13_lv_pmos}
     sub_ring check_ring
     nwell_ring check_ring
+    cc_pair check_pair
 }
 if {![dict exists $checks $family]} {
     quit_with "unknown family $family"
@@ -56,7 +57,7 @@ puts $channel [list set parameters $parameters]
 puts $channel [list set folder $run]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror ring} {
+    foreach library {params draw netlist mirror ring pair} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

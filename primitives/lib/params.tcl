@@ -138,3 +138,34 @@ proc params::check_mirror {set device} {
     }
     return [dict replace $set device $device]
 }
+
+proc params::check_pair {set} {
+    variable devices
+    variable lmin
+    variable wmin
+    check_kit $set
+    check_known $set {kit device w l fingers current}
+    if {![dict exists $set device]} {
+        fail "parameter device missing"
+    }
+    set device [dict get $set device]
+    if {$device ni $devices} {
+        fail "unknown device $device"
+    }
+    set w [number $set w $wmin]
+    set l [number $set l $lmin]
+    on_grid w $w
+    on_grid l $l
+    if {$w < 1.7} {
+        fail "parameter w = $w leaves no room for three tracks (1.7 um at least)"
+    }
+    set fingers [whole $set fingers 4]
+    if {$fingers % 4} {
+        fail "parameter fingers must be a multiple of 4, not $fingers"
+    }
+    number $set current
+    if {[dict get $set current] <= 0} {
+        fail "parameter current must be above zero"
+    }
+    return $set
+}

@@ -2,7 +2,7 @@
 
 PAMPA is the charge-sensitive front end of a timing channel for a space-borne LGAD tracker, on the open IHP SG13G2 kit. The input device is an npn13G2. Its feedback combines cap_cmim and lv PMOS capacitors whose floating wells switch in as the output swings, so that 45 fC to 16 pC fit in one range. A reset path, an RC-CR shaper with shaping times of 10, 15, 25 and 45 ns, and a beta-multiplier bias with start-up and power-down complete the channel. Every cell of the channel is drawn by our own Magic generators in primitives/, and no kit macro or standard cell is used.
 
-Release 1 is the primitive library. The first four families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring) and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so twelve cells are built today.
+Release 1 is the primitive library. Five families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring), the common-centroid pair and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so fifteen cells are built today.
 
 ## Getting started
 
@@ -27,12 +27,15 @@ The locked files under signoff/ are copies of the project's lock and are never e
 |---|---|---|---|
 | nmos mirror | nmos_mirror_a, _b, _c | in, out, VSS | W and L per finger, reference fingers, ratio, design current |
 | pmos mirror | pmos_mirror_a, _b, _c | in, out, VDD | the same |
+| common-centroid pair | cc_pair_a, _b, _c | da, ga, db, gb, s, body | device, W and L per finger, fingers of each side, design current of each side |
 | substrate ring | sub_ring_a, _b, _c | ring | inner width and height, ring width |
 | n-well ring | nwell_ring_a, _b, _c | ring | the same |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
 A mirror is one diffusion strip drawn by Magic's sg13g2 device generator as a single multi-finger device, so the reference and output units (two fingers each, sharing a drain) share their source columns. The reference units are spread evenly among the outputs. A one-finger dummy from the same generator overlaps each end column, and its gate is contacted from below onto the rail. The generated devices are flattened into the cell, and our own routing takes the reference drains and the output drains onto two Metal2 tracks and ties the reference track to the gate row. The two tracks need a finger at least 1.1 um wide.
+
+A pair (cc_pair) is built from units of two fingers that share a drain, placed in ABBA groups (A B B A for four fingers on each side, A B B A A B B A for eight), so both sides have their centroid in the middle of the row. Each unit is generated as a separate device, and neighbouring units overlap in their source columns, so the row is still one diffusion strip. A units have their gate contacts above the strip and B units below it, and each side's gate bars are joined by a separate Metal1 row. Three Metal2 tracks run along the row: the A drains near the top edge of the diffusion, the B drains near the bottom edge and the common source in the middle. All drain, gate and source ports are labelled in the middle of the row, where the two halves of the source track meet. The end dummies are off: each has its gate and outer column tied to the ring, and the column it shares with the row sits on the common source. The three tracks need a finger at least 1.7 um wide. The nmos set (a) sits in a substrate ring and the pmos sets (b, c) in an n-well with an n-well ring, and body is that ring.
 
 ## Checks of our own
 
