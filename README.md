@@ -66,8 +66,16 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 |---|---|---|
 | mirror | benches/mirror.sp | ratio_err_pct of each mirror, with each output held at its reference's drain voltage |
 | mirror_mc | benches/mirror_mc.sp | ratio_pct of each mirror under mismatch, and ratio_pct of nmos_mirror_a as the row's figure |
+| pair | benches/pair.sp | offset_mv of each pair, both sides diode-connected at the set's current |
+| pair_mc | benches/pair_mc.sp | signed offset_mv_CELL of each pair under mismatch, and offset_mv of cc_pair_a as the row's figure |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
+
+The pair benches are tested in tests/pair_bench.test on stand-ins of the generator's form. With 1 kOhm in series with one side's source (and that side's bodies on its inner source, so no body effect), the offset must read I times 1 kOhm by hand, 10, 25 and 50 mV, with the sign of V(ga) - V(gb) turning when the other side is degenerated. The same test ties the decks' currents to the parameter sets.
+
+On the rc-extracted pairs the systematic offset was 0.011 mV (cc_pair_a), 0.030 to 0.032 mV (cc_pair_b) and 0.034 mV at most (cc_pair_c) over the five corners, against the 0.5 mV limit (`signoff run signoff/primitives.toml`, spec/values.csv). Its source is the wiring, since the A units sit at the ends of the row and their drain track is the longer one.
+
+The mismatch spread can be checked against the kit's Pelgrom terms, which give each finger a threshold sigma of 3.9 mV (nmos) or 2.2 mV (pmos) over the square root of its area in um2. The offset of two sides of N fingers is then sqrt(2/N) times the finger's sigma, 1.95 mV for cc_pair_a, 1.10 mV for cc_pair_b and 0.55 mV for cc_pair_c, with the current factor adding under 0.1 mV. `signoff sim signoff/primitives.toml pair_mc --corner tt --samples 300` gave 2.13, 0.99 and 0.59 mV, within 10% of these (300 samples leave about 4% uncertainty on a sigma). The row's own 40 samples gave 2.30 mV.
 
 ## Tools
 
@@ -83,9 +91,9 @@ Each reference runs at about 0.2 V of overdrive at tt. The design currents are w
 
 | Folder | Contents |
 |---|---|
-| primitives/ | one generator per family, shared drawing procedures in lib/, the parameter sets |
+| primitives/ | one generator per family, shared drawing procedures in lib/, the parameter sets and the ring lists |
 | benches/ | ngspice decks of the primitive benches and their figure arithmetic |
-| checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check |
+| checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check, ring check |
 | signoff/ | configuration, locked limits, open list |
 | doc/ | design notes and the review table |
-| tests/ | tcltest suites and their inputs in tests/cases |
+| tests/ | tcltest suites, their inputs in tests/cases and the fault patches in tests/faults |
