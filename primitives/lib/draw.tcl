@@ -46,6 +46,16 @@ proc draw::nwell_ring {x1 y1 x2 y2 width} {
     frame metal1 [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
 }
 
+# Ring around a device area, an n-well under it for p devices
+proc draw::guard {type x1 y1 x2 y2 width} {
+    if {$type eq "n"} {
+        sub_ring $x1 $y1 $x2 $y2 $width
+    } else {
+        rect nwell $x1 $y1 $x2 $y2
+        nwell_ring $x1 $y1 $x2 $y2 $width
+    }
+}
+
 # Magic DRC must be clean before anything is written
 proc draw::drc_count {} {
     select top cell

@@ -54,6 +54,38 @@ proc mirror::place {target device parameters diffusion name x y} {
     load $target -silent
 }
 
+# Flatten the generated devices into the cell. The routing assumes the generator's spacings,
+# so the diffusion must cover exactly 0 0 TOTAL W.
+proc mirror::flatten_devices {devices cell diffusion total w} {
+    load $devices -silent
+    select clear
+    flatten $cell
+    load $cell -silent
+    select top cell
+    select area $diffusion
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    if {abs($x1) > 0.003 || abs($y1) > 0.003 || abs($x2 - $total) > 0.003 || abs($y2 - $w) > 0.003} {
+        error "generated devices cover $x1 $y1 $x2 $y2, expected 0 0 $total $w"
+    }
+}
+
+# Contact columns of a strip of two-finger units: sources on the even ones, and each odd one
+# a drain of its unit's kind
+proc mirror::split_columns {centers units drains} {
+    set sources {}
+    set index 0
+    foreach center $centers {
+        if {$index % 2} {
+            dict lappend drains [lindex $units [expr {$index / 2}]] $center
+        } else {
+            lappend sources $center
+        }
+        incr index
+    }
+    return [list $drains $sources]
+}
+
 proc mirror::draw {cell parameters type} {
     variable clearance
     variable end
@@ -81,19 +113,7 @@ proc mirror::draw {cell parameters type} {
     place $devices $device $strip $diffusion strip $x0 0
     place $devices $device $dummy $diffusion dummy_left 0 0
     place $devices $device $dummy $diffusion dummy_right $right_dummy 0
-    load $devices -silent
-
-    # the routing below assumes the generator's spacings
-    select clear
-    flatten $cell
-    load $cell -silent
-    select top cell
-    select area $diffusion
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    if {abs($x1) > 0.003 || abs($y1) > 0.003 || abs($x2 - $total) > 0.003 || abs($y2 - $w) > 0.003} {
-        error "generated devices cover $x1 $y1 $x2 $y2, expected 0 0 $total $w"
-    }
+    flatten_devices $devices $cell $diffusion $total $w
 
     # contact columns of the strip, sources even and drains odd
     set centers {}
@@ -101,17 +121,8 @@ proc mirror::draw {cell parameters type} {
         lappend centers [expr {$x0 + $end + $finger * ($l + $shared) - $column}]
     }
     lappend centers [expr {$x0 + $length - $end + $column}]
-    set drains {R {} O {}}
-    set sources [list [expr {$end - $column}] [expr {$right_dummy + $end + $l + $column}]]
-    set index 0
-    foreach center $centers {
-        if {$index % 2} {
-            dict lappend drains [lindex $units [expr {$index / 2}]] $center
-        } else {
-            lappend sources $center
-        }
-        incr index
-    }
+    lassign [split_columns $centers $units {R {} O {}}] drains sources
+    set sources [concat [list [expr {$end - $column}] [expr {$right_dummy + $end + $l + $column}]] $sources]
 
     # sources down to the rail bus
     set left [expr {-$clearance}]
@@ -144,12 +155,7 @@ proc mirror::draw {cell parameters type} {
     # ring
     set bottom [expr {-0.60 - $clearance}]
     set top [expr {$w + 0.70 + $clearance}]
-    if {$type eq "n"} {
-        draw::sub_ring $left $bottom $right $top $ring
-    } else {
-        draw::rect nwell $left $bottom $right $top
-        draw::nwell_ring $left $bottom $right $top $ring
-    }
+    draw::guard $type $left $bottom $right $top $ring
 
     # ports
     set xs [lsort -real [dict get $drains R]]

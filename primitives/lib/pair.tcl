@@ -71,19 +71,7 @@ proc pair::draw {cell parameters} {
     set dummy [mirror::generator_parameters $w $l 1 0]
     place $devices $device $dummy $diffusion dummy_left 0 0
     place $devices $device $dummy $diffusion dummy_right $right_dummy 0
-    load $devices -silent
-
-    # the routing below assumes the generator's spacings
-    select clear
-    flatten $cell
-    load $cell -silent
-    select top cell
-    select area $diffusion
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    if {abs($x1) > 0.003 || abs($y1) > 0.003 || abs($x2 - $total) > 0.003 || abs($y2 - $w) > 0.003} {
-        error "generated devices cover $x1 $y1 $x2 $y2, expected 0 0 $total $w"
-    }
+    mirror::flatten_devices $devices $cell $diffusion $total $w
 
     # contact columns, sources even and drains odd
     set centers {}
@@ -91,17 +79,7 @@ proc pair::draw {cell parameters} {
         lappend centers [expr {$x0 + $end - $column + $index * ($l + $shared)}]
     }
     set middle [lindex $centers [expr {$fingers / 2}]]
-    set drains {A {} B {}}
-    set sources {}
-    set index 0
-    foreach center $centers {
-        if {$index % 2} {
-            dict lappend drains [lindex $units [expr {$index / 2}]] $center
-        } else {
-            lappend sources $center
-        }
-        incr index
-    }
+    lassign [mirror::split_columns $centers $units {A {} B {}}] drains sources
 
     # drain tracks at the edges of the diffusion, the common source between them
     set tracks [dict create A [expr {$w - $track}] B $track S [draw::snap [expr {$w / 2.0}]]]
@@ -140,12 +118,7 @@ proc pair::draw {cell parameters} {
     # ring
     set bottom [expr {-0.70 - $clearance}]
     set top [expr {$w + 0.70 + $clearance}]
-    if {$type eq "n"} {
-        draw::sub_ring $left $bottom $right $top $ring
-    } else {
-        draw::rect nwell $left $bottom $right $top
-        draw::nwell_ring $left $bottom $right $top $ring
-    }
+    draw::guard $type $left $bottom $right $top $ring
 
     # ports in the middle of the row, where both halves of the source track meet
     set index 1
