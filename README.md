@@ -75,7 +75,7 @@ The pair benches are tested in tests/pair_bench.test on stand-ins of the generat
 
 On the rc-extracted pairs the systematic offset was 0.011 mV (cc_pair_a), 0.030 to 0.032 mV (cc_pair_b) and 0.034 mV at most (cc_pair_c) over the five corners, against the 0.5 mV limit (`signoff run signoff/primitives.toml`, spec/values.csv). Its source is the wiring, since the A units sit at the ends of the row and their drain track is the longer one.
 
-The mismatch spread can be checked against the kit's Pelgrom terms, which give each finger a threshold sigma of 3.9 mV (nmos) or 2.2 mV (pmos) over the square root of its area in um2. The offset of two sides of N fingers is then sqrt(2/N) times the finger's sigma, 1.95 mV for cc_pair_a, 1.10 mV for cc_pair_b and 0.55 mV for cc_pair_c, with the current factor adding under 0.1 mV. `signoff sim signoff/primitives.toml pair_mc --corner tt --samples 300` gave 2.13, 0.99 and 0.59 mV, within 10% of these (300 samples leave about 4% uncertainty on a sigma). The row's own 40 samples gave 2.30 mV.
+The mismatch spread can be checked against the kit's Pelgrom terms, which give each finger a threshold sigma of 3.9 mV (nmos) or 2.2 mV (pmos) over the square root of its area in um2. The offset of two sides of N fingers is then sqrt(2/N) times the finger's sigma, 1.95 mV for cc_pair_a, 1.10 mV for cc_pair_b and 0.55 mV for cc_pair_c, with the current factor adding under 0.1 mV. `signoff sim signoff/primitives.toml pair_mc --corner tt --samples 1000` gave 1.90, 1.09 and 0.56 mV, within 3% of these (1000 samples leave about 2% uncertainty on a sigma). The row's own 40 samples gave 2.30 mV, and 300 samples gave 2.13 mV.
 
 ## Tools
 
