@@ -24,6 +24,8 @@
 #   - kit MOS devices written as subcircuit calls ("XM1 d g s b sg13_lv_nmos
 #     ...") become M elements ("MXM1 ...") because the kit reader only builds
 #     MOS devices from M lines; as X calls they never match;
+#   - kit npn13G2 devices written as subcircuit calls become Q elements
+#     ("QXQ1 c b e sub npn13G2 Nx=4"), for the same reason;
 #   - MOS devices whose four terminals are one net (shorted dummies) are
 #     dropped: the deck's netlist simplification drops them on the layout
 #     side but keeps them on the schematic side, so they would never match.
@@ -124,7 +126,7 @@ proc klvs::convert_netlist {text} {
         }
     }
     set out {}
-    set nx 0; set ndummy 0; set ninc 0; set ndollar 0
+    set nx 0; set nq 0; set ndummy 0; set ninc 0; set ndollar 0
     foreach line $lines {
         set t [string trim $line]
         if {$t eq "" || [string index $t 0] eq "*"} {
@@ -166,10 +168,17 @@ proc klvs::convert_netlist {text} {
                 lappend out $t
                 continue
             }
+            # the reader builds bipolar devices from Q lines only
+            if {[regexp -nocase {^npn13g2[lv]?$} $model] && [llength $nets] == 4 && $first eq "X"} {
+                lappend out "Q$t"
+                incr nq
+                continue
+            }
         }
         lappend out $line
     }
     if {$nx}      { lappend notes "$nx X-called MOS made M elements" }
+    if {$nq}      { lappend notes "$nq X-called npn13G2 made Q elements" }
     if {$ndummy}  { lappend notes "$ndummy shorted dummy MOS dropped" }
     if {$ninc}    { lappend notes "$ninc .include/.lib lines dropped" }
     if {$ndollar} { lappend notes "$ndollar inline \$ comments removed" }

@@ -28,6 +28,7 @@ proc ringcheck::read_mag {path} {
     close $channel
 
     set layers [dict create]
+    set triangles [dict create]
     set section ""
     set scale $micron
     set ended 0
@@ -78,6 +79,16 @@ proc ringcheck::read_mag {path} {
             dict lappend layers $section [list $x1 $y1 $x2 $y2]
             continue
         }
+        if {[regexp {^tri (-?\d+) (-?\d+) (-?\d+) (-?\d+) ([ns][ew])$} $line -> x1 y1 x2 y2 -]} {
+            if {$section eq "" || $section in {labels properties}} {
+                fail "$path:$number: a triangle outside a layer section"
+            }
+            if {$x1 >= $x2 || $y1 >= $y2} {
+                fail "$path:$number: empty triangle $x1 $y1 $x2 $y2"
+            }
+            dict lappend triangles $section [list $x1 $y1 $x2 $y2]
+            continue
+        }
         if {$section eq "labels" && [regexp {^(rlabel|flabel|port) } $line]} continue
         if {$section eq "properties" && [regexp {^string } $line]} continue
         fail "$path:$number: unreadable line: $line"
@@ -85,7 +96,7 @@ proc ringcheck::read_mag {path} {
     if {!$ended} {
         fail "$path: no << end >> line, the file is cut"
     }
-    return [list $layers $scale]
+    return [list $layers $scale $triangles]
 }
 
 # Ring list lines: SET RING TAPS DEVICE_LAYER ...
@@ -301,7 +312,7 @@ proc ringcheck::flood {walls enclosed} {
 proc ringcheck::check {mag rings set} {
     variable taps
     variable devices
-    lassign [read_mag $mag] layers scale
+    lassign [read_mag $mag] layers scale triangles
     set entries [read_rings $rings $set]
     set cell [file rootname [file tail $mag]]
     set verdicts {}
@@ -309,24 +320,47 @@ proc ringcheck::check {mag rings set} {
         lassign $entry ring kind enclosed_layers
         set enclosed {}
         set others {}
+        # a device's triangle counts as its whole box, a tap's never as a wall
         foreach layer $devices {
-            if {![dict exists $layers $layer]} continue
+            set shapes {}
+            foreach source [list $layers $triangles] {
+                if {[dict exists $source $layer]} {
+                    lappend shapes {*}[dict get $source $layer]
+                }
+            }
             if {$layer in $enclosed_layers} {
-                lappend enclosed {*}[dict get $layers $layer]
+                lappend enclosed {*}$shapes
             } else {
-                lappend others {*}[dict get $layers $layer]
+                lappend others {*}$shapes
             }
         }
         if {[llength $enclosed] == 0} {
             fail "$cell $ring: no [join $enclosed_layers /] device in the layout to enclose"
         }
         set tap {}
+        set contacts [dict create]
         foreach layer [dict get $taps $kind] {
             if {[dict exists $layers $layer]} {
                 lappend tap {*}[dict get $layers $layer]
+                if {[string match *cont $layer]} {
+                    foreach rect [dict get $layers $layer] {
+                        dict set contacts $rect 1
+                    }
+                }
             }
         }
-        set walls [choose [pieces $tap] $enclosed $others]
+
+        # an uncontacted diffusion ring (the kit's npn13G2 has one) ties nothing
+        set tied {}
+        foreach piece [pieces $tap] {
+            foreach rect $piece {
+                if {[dict exists $contacts $rect]} {
+                    lappend tied $piece
+                    break
+                }
+            }
+        }
+        set walls [choose $tied $enclosed $others]
         if {[llength $walls] == 0} {
             lappend verdicts "ringcheck $cell $ring: ring missing (no $kind tap ring around the [join $enclosed_layers /] devices alone)"
             continue

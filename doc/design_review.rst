@@ -100,8 +100,10 @@ is named in its place.
        one-unit gap in each side, a device outside its ring, an n-well ring
        with a gap, p+ and n+ rings standing in for each other, an opened and
        a missing inner ring inside a closed outer one, two nested rings of
-       unequal size opened in turn with both orders of layout and list, and
-       unreadable inputs. The faults ring_open and ring_missing of
+       unequal size opened in turn with both orders of layout and list, a
+       diffusion ring with no contact (the kit's npn13G2 carries one), a tap
+       triangle over a gap, and unreadable inputs. The npn13G2 pairs are
+       checked on their flattened .mag. The faults ring_open and ring_missing of
        signoff/primitives.toml are caught in signoff's faults check. Not
        built yet: ring_open on the channel.
    * - 9

@@ -18,6 +18,7 @@ set checks {
     sub_ring check_ring
     nwell_ring check_ring
     cc_pair check_pair
+    npn_pair check_npn_pair
 }
 if {![dict exists $checks $family]} {
     quit_with "unknown family $family"
@@ -48,6 +49,20 @@ set folder [file normalize $folder]
 set run [file join $folder run $cell]
 file delete -force $run
 file mkdir $run
+# the npn13G2 comes from the kit's KLayout PCell, since Magic's own generator draws one that the kit's DRC refuses
+set device_gds ""
+if {$family eq "npn_pair"} {
+    if {[auto_execok klayout] eq ""} {
+        quit_with "klayout is not on the PATH"
+    }
+    set device_gds [file join $run ${cell}_q.gds]
+    set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    if {[catch {exec klayout -zz -rd nx=[dict get $parameters nx] -rd name=${cell}_q -rd out=$device_gds \
+            -r [file join $root primitives lib npn13g2.py] < /dev/null 2>@1} message] || ![file exists $device_gds]} {
+        quit_with "$cell: KLayout wrote no npn13G2 ($message)"
+    }
+}
+
 set script [file join $run draw.tcl]
 set channel [open $script w]
 puts $channel [list set family $family]
@@ -55,9 +70,10 @@ puts $channel [list set root $root]
 puts $channel [list set cell $cell]
 puts $channel [list set parameters $parameters]
 puts $channel [list set folder $run]
+puts $channel [list set device_gds $device_gds]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror ring pair} {
+    foreach library {params draw netlist mirror ring pair npn} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

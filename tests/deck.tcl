@@ -23,7 +23,7 @@ proc deck::run {root deck netlists} {
     set channel [open [file join $root $deck]]
     set lines [split [read $channel] \n]
     close $channel
-    set head [list ".lib cornerMOSlv.lib mos_tt" ".param vdd=1.2" ".temp 27"]
+    set head [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".param vdd=1.2" ".temp 27"]
     foreach file [{*}$netlists $dir] {
         lappend head ".include $file"
     }

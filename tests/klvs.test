@@ -202,5 +202,18 @@ test klvs-3.1 {X-called kit MOS become M, dummies dropped, includes and $ commen
     list [regexp -all -inline -line {^[^*].*$} $out] [llength $notes]
 } -result {{{.subckt c a b vss} {MXM1 a b vss vss sg13_lv_nmos w=2u l=1u ng=1} {MXM2 a b vdd vdd sg13_lv_pmos  w=4u l=1u ng=2 m=2} {X3 a b sub1} .ends} 4}
 
+test klvs-3.2 {X-called kit npn13G2 of four nets become Q, other calls stay} -body {
+    set in [join {
+        {.subckt p ca ba ea sub}
+        {XQA1 ca ba ea sub npn13G2 Nx=4 le=0.9u we=0.07u}
+        {XQB1 ca ba ea sub npn13g2v Nx=1}
+        {XQC1 ca ba ea npn13G2}
+        {XQD1 ca ba ea sub npn13G2x Nx=1}
+        {.ends}
+    } \n]
+    lassign [klvs::convert_netlist $in] out notes
+    list [regexp -all -inline -line {^[^*].*$} $out] $notes
+} -result {{{.subckt p ca ba ea sub} {QXQA1 ca ba ea sub npn13G2 Nx=4 le=0.9u we=0.07u} {QXQB1 ca ba ea sub npn13g2v Nx=1} {XQC1 ca ba ea npn13G2} {XQD1 ca ba ea sub npn13G2x Nx=1} .ends} {{2 X-called npn13G2 made Q elements}}}
+
 file delete -force $::klvs_test::tmp
 cleanupTests

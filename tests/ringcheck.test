@@ -64,6 +64,23 @@ test missing-wrong-tap-nwell "a p+ ring does not stand in for an n-well ring" -b
     says nwell_on_ptap.mag nwell.rings {guard: ring missing}
 } -result {1 1}
 
+test missing-uncontacted "a diffusion ring with no contact is no guard ring" -body {
+    says ring_uncontacted.mag ring.rings {guard: ring missing}
+} -result {1 1}
+
+test missing-contact-apart "a contact off the ring does not tie it" -body {
+    says ring_contact_apart.mag ring.rings {guard: ring missing}
+} -result {1 1}
+
+# triangles
+test triangle-device "a device triangle outside its ring is reached" -body {
+    says ring_triangle_device.mag ring.rings {ring open \(a device at 1.200 0.400 um}
+} -result {1 1}
+
+test triangle-gap "a tap triangle does not close a gap" -body {
+    says ring_triangle_gap.mag ring.rings {guard: ring open}
+} -result {1 1}
+
 test missing-inner "a missing inner ring does not hide behind the outer one" -body {
     ringcheck nested_inner_missing.mag nested.rings
 } -result {1 {ringcheck nested_inner_missing outer: closed
@@ -95,6 +112,8 @@ foreach {mag pattern} {
     ring_hierarchy.mag   {a subcell is used}
     ring_nokit.mag       {technology nokit, not ihp-sg13g2}
     ring_empty_rect.mag  {empty rectangle 60 40 40 60}
+    ring_garbled_triangle.mag {unreadable line: tri 40 40 60 60 up}
+    ring_empty_triangle.mag   {empty triangle 60 40 40 60}
     no_such.mag          {no layout at}
 } {
     test unreadable-$mag "$mag fails" -body {

@@ -169,3 +169,24 @@ proc params::check_pair {set} {
     }
     return $set
 }
+
+proc params::check_npn_pair {set} {
+    check_kit $set
+    check_known $set {kit nx arrangement current}
+    set nx [whole $set nx 1]
+    if {$nx > 10} {
+        fail "parameter nx = $nx is over the kit's 10 emitters"
+    }
+    if {![dict exists $set arrangement]} {
+        fail "parameter arrangement missing"
+    }
+    set arrangement [dict get $set arrangement]
+    if {![regexp {^[AB]+$} $arrangement] || [string first A $arrangement] < 0 || [string first B $arrangement] < 0} {
+        fail "parameter arrangement must hold A and B devices and nothing else, not $arrangement"
+    }
+    number $set current
+    if {[dict get $set current] <= 0} {
+        fail "parameter current must be above zero"
+    }
+    return $set
+}

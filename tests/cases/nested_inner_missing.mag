@@ -10,6 +10,8 @@ rect 0 0 200 10
 rect 0 190 200 200
 rect 0 10 10 190
 rect 190 10 200 190
+<< ptapdiffcont >>
+rect 2 3 8 7
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

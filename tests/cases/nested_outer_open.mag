@@ -15,6 +15,9 @@ rect 100 100 180 110
 rect 100 170 180 180
 rect 100 110 110 170
 rect 170 110 180 170
+<< ptapdiffcont >>
+rect 2 3 8 7
+rect 102 103 108 107
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

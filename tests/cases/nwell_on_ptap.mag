@@ -10,6 +10,8 @@ rect 0 0 100 10
 rect 0 90 100 100
 rect 0 10 10 90
 rect 90 10 100 90
+<< ptapdiffcont >>
+rect 2 3 8 7
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

@@ -12,6 +12,8 @@ rect 0 90 100 100
 rect 0 10 10 50
 rect 0 51 10 90
 rect 90 10 100 90
+<< ptapdiffcont >>
+rect 2 3 8 7
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

@@ -30,12 +30,23 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | common-centroid pair | cc_pair_a, _b, _c | da, ga, db, gb, s, body | device, W and L per finger, fingers of each side, design current of each side |
 | substrate ring | sub_ring_a, _b, _c | ring | inner width and height, ring width |
 | n-well ring | nwell_ring_a, _b, _c | ring | the same |
+| npn13G2 pair | npn_pair_a, _b, _c | ca, ba, ea, cb, bb, eb, sub | emitters of each device (nx), arrangement of the devices in the row, collector current of each emitter |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
 A mirror is one diffusion strip drawn by Magic's sg13g2 device generator as a single multi-finger device, so the reference and output units (two fingers each, sharing a drain) share their source columns. The reference units are spread evenly among the outputs. A one-finger dummy from the same generator overlaps each end column, and its gate is contacted from below onto the rail. The generated devices are flattened into the cell, and our own routing takes the reference drains and the output drains onto two Metal2 tracks and ties the reference track to the gate row. The two tracks need a finger at least 1.1 um wide.
 
 A pair (cc_pair) is built from units of two fingers that share a drain, placed in ABBA groups (A B B A for four fingers on each side, A B B A A B B A for eight), so both sides have their centroid in the middle of the row. Each unit is generated as a separate device, and neighbouring units overlap in their source columns, so the row is still one diffusion strip. A units have their gate contacts above the strip and B units below it, and each side's gate bars are joined by a separate Metal1 row. Three Metal2 tracks run along the row: the A drains near the top edge of the diffusion, the B drains near the bottom edge and the common source in the middle. All drain, gate and source ports are labelled in the middle of the row, where the two halves of the source track meet. The end dummies are off: each has its gate and outer column tied to the ring, and the column it shares with the row sits on the common source. The three tracks need a finger at least 1.7 um wide. The nmos set (a) sits in a substrate ring and the pmos sets (b, c) in an n-well with an n-well ring, and body is that ring.
+
+An npn pair (npn_pair) is a row of kit npn13G2 devices, one for each letter of its arrangement. Magic's own npn generator draws a device that the kit's DRC deck refuses, so `build.tcl` first has KLayout write the kit's PCell (primitives/lib/npn13g2.py) with the set's emitter count, and Magic reads it with `gds readonly true`. The device stays a subcell of the GDS, exactly as KLayout wrote it. The .mag beside it is flattened, because the ring check reads one flat cell. Each device's collector and base strips are taken up and down by Metal2 stubs at every emitter onto Metal3 tracks above and below the row (the A tracks nearer the row), and two Metal3 emitter tracks run over the devices' Metal2 emitter plates, A above the centre line and B below it. All ports sit in the middle of the row, so a side's emitter current flows from each device towards the middle. A substrate ring closes the row, and sub is that ring.
+
+| Set | nx | Arrangement | Current per emitter | Role |
+|---|---|---|---|---|
+| a | 1 | AB | 20 uA | the smallest matched pair |
+| b | 4 | AB | 50 uA | two devices of four emitters, the size of Q1 at 200 uA |
+| c | 1 | BBABB | 5 uA | a 1:4 replica pair, common centroid |
+
+Several emitters are either one device with nx above 1 (set b) or repeated devices (set c), never m= on a cell of ours.
 
 ## Checks of our own
 
@@ -46,7 +57,7 @@ A pair (cc_pair) is built from units of two fingers that share a drain, placed i
 | Ring check | `make ringcheck` | each ring listed in primitives/FAMILY.rings encloses its devices, on the built .mag |
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed' |
 
-`tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, so the runner converts a copy of the netlist (X calls become M elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
+`tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines and bipolar devices only from Q lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
 
 The ring families hold no device, and both signoff's LVS and the kit's deck refuse such a cell. checks/ringnet.tcl stands in for them, and their rows in signoff/pending say so.
 
@@ -54,7 +65,7 @@ The ring families hold no device, and both signoff's LVS and the kit's deck refu
 
 A guard ring that is opened or missing passes DRC and LVS, so we check the rings ourselves. Each family with rings has a committed list beside its generator, primitives/FAMILY.rings, with one line for each ring that a cell must have: the set, the ring's name, its taps (`substrate` for p+ taps, `nwell` for n+ taps) and the device layers it encloses (Magic's names, such as nmos or pmos). The generator never writes this list.
 
-`tclsh checks/ringcheck.tcl MAG RINGS SET` reads a flat .mag and checks each listed ring on its own. The tap rectangles of the ring's kind are grouped into connected pieces, and the ring is the largest piece whose bounding box holds one of its devices and no other device. A piece around foreign devices belongs to another ring, so an inner ring can't hide behind the outer one. The ring's rectangles are the walls, the grid is made of their own edges and the devices' edges, and a flood starts just outside. The check prints one line a ring, `closed`, `ring open` when the flood reaches a listed device, or `ring missing` when no piece qualifies, and exits 1 unless every ring is closed. A ring therefore passes only when one connected piece of its taps encloses every listed device and its bounding box holds no other device. A file that can't be read, a subcell, a set with no ring line, or a ring whose devices are absent fails as well.
+`tclsh checks/ringcheck.tcl MAG RINGS SET` reads a flat .mag and checks each listed ring on its own. The tap rectangles of the ring's kind are grouped into connected pieces, and the ring is the largest piece whose bounding box holds one of its devices and no other device. A piece around foreign devices belongs to another ring, so an inner ring can't hide behind the outer one. The ring's rectangles are the walls, the grid is made of their own edges and the devices' edges, and a flood starts just outside. The check prints one line a ring, `closed`, `ring open` when the flood reaches a listed device, or `ring missing` when no piece qualifies, and exits 1 unless every ring is closed. A ring therefore passes only when one connected piece of its taps encloses every listed device and its bounding box holds no other device. Only a piece that holds a tap contact counts. The kit's npn13G2 carries an uncontacted p+ ring of its own, which would otherwise pass for a guard ring around a lone device. Magic writes the npn13G2's emitter and base as triangles as well as rectangles. A triangle on a device layer counts as its whole bounding box, and one on a tap layer is never a wall, so neither can make a ring look closed. A file that can't be read, a subcell, a set with no ring line, or a ring whose devices are absent fails as well.
 
 The faults ring_open and ring_missing in signoff/primitives.toml are patches in tests/faults. The first opens a 0.4 um gap in the substrate ring of nmos_mirror_a, the second draws the pmos mirrors without their n-well ring, and signoff expects `make ringcheck` to fail and print "ring open" or "ring missing" on the patched copy.
 
@@ -68,6 +79,7 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | mirror_mc | benches/mirror_mc.sp | ratio_pct of each mirror under mismatch, and ratio_pct of nmos_mirror_a as the row's figure |
 | pair | benches/pair.sp | offset_mv of each pair, both sides diode-connected at the set's current |
 | pair_mc | benches/pair_mc.sp | signed offset_mv_CELL of each pair under mismatch, and offset_mv of cc_pair_a as the row's figure |
+| npnpair | benches/npnpair.sp | dvbe_mv of each npn pair, both sides diode-connected at the set's current per emitter |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -77,12 +89,16 @@ On the rc-extracted pairs the systematic offset was 0.011 mV (cc_pair_a), 0.030 
 
 The mismatch spread can be checked against the kit's Pelgrom terms, which give each finger a threshold sigma of 3.9 mV (nmos) or 2.2 mV (pmos) over the square root of its area in um2. The offset of two sides of N fingers is then sqrt(2/N) times the finger's sigma, 1.95 mV for cc_pair_a, 1.10 mV for cc_pair_b and 0.55 mV for cc_pair_c, with the current factor adding under 0.1 mV. `signoff sim signoff/primitives.toml pair_mc --corner tt --samples 1000` gave 1.90, 1.09 and 0.56 mV, within 3% of these (1000 samples leave about 2% uncertainty on a sigma). The row's own 40 samples gave 2.30 mV, and 300 samples gave 2.13 mV.
 
+The npn pair bench feeds each side its emitter count times the set's current per emitter, so both sides run at equal current density and dvbe_mv is |VBE(A) - VBE(B)| at equal collector currents. tests/npn_bench.test ties these currents to the parameter sets and runs the deck on stand-ins with 100 Ohm in one side's emitter, which must read that side's current times 100 Ohm (2, 20 and 0.5 mV with A degenerated, 2, 20 and 2 mV with B degenerated).
+
+On the extracted pairs dvbe_mv was under 1e-8 mV at every corner (`signoff run signoff/primitives.toml`, spec/values.csv), which is the devices alone. signoff gives an npn13G2 cell's wiring no resistance (`signoff help drawn`, Traps), and Magic's own extraction leaves the emitter unconnected, so the emitter tracks are checked by hand instead. In npn_pair_c the four B devices sit one and two device pitches (6.56 um) from the port in the middle of the row, on a Metal3 track 0.5 um wide. At the kit's typical 0.088 Ohm a square that is 1.15 Ohm a pitch, the B emitters sit 2 I R and 3 I R above the port, and the B side's VBE at its base is raised by their mean, 2.5 I R, or 0.0144 mV at 5 uA. The same test runs the deck with these resistors in a stand-in and reads 0.0144 mV. At the wcs metal (0.103 Ohm a square) it is 0.017 mV. The A ports of set c sit on the A device itself, and sets a and b are mirror images about the middle, so their tracks add nothing to first order. The wiring therefore stays at under 4% of the 0.5 mV limit.
+
 ## Tools
 
 | Tool | Where it comes from on this machine |
 |---|---|
 | signoff | /usr/local/bin, installed with the machine |
-| Magic 8.3, Netgen 1.5, KLayout 0.30, ngspice 45, xschem | /usr/local/bin, installed with the machine |
+| Magic 8.3, Netgen 1.5, KLayout 0.30, ngspice 45, xschem | /usr/local/bin, installed with the machine; the build runs KLayout for the npn13G2 PCell |
 | IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2 (PDK_ROOT is /opt/pdk) |
 | Python with the klayout module | $PYTHON_EXE (/opt/eda/bin/python3), for the kit's run_lvs.py |
 | tclsh 8.6 with tcllib, make, rsync | Debian packages tcl, tcllib, make and rsync, installed by .ci/run |
