@@ -40,8 +40,9 @@ klvs: $(CELLS:%=build/klvs/%/verdict)
 ringnet: primitives
 	$(TCLSH) checks/ringnet.tcl $(BUILD) build/ringnet $(RINGS)
 
-# every cell of a family that has a ring list, all verdicts printed before the status
-RING_FAMILIES := $(basename $(notdir $(wildcard primitives/*.rings)))
+# every cell of every family with devices, all verdicts printed before the status; a family
+# without its ring list fails here rather than going unchecked
+RING_FAMILIES := $(filter-out sub_ring nwell_ring,$(FAMILIES))
 ringcheck: primitives
 	@status=0; \
 	for family in $(RING_FAMILIES); do \

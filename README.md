@@ -63,7 +63,7 @@ The ring families hold no device, and both signoff's LVS and the kit's deck refu
 
 ### Ring check
 
-A guard ring that is opened or missing passes DRC and LVS, so we check the rings ourselves. Each family with rings has a committed list beside its generator, primitives/FAMILY.rings, with one line for each ring that a cell must have: the set, the ring's name, its taps (`substrate` for p+ taps, `nwell` for n+ taps) and the device layers it encloses (Magic's names, such as nmos or pmos). The generator never writes this list.
+A guard ring that is opened or missing passes DRC and LVS, so we check the rings ourselves. Each family with rings has a committed list beside its generator, primitives/FAMILY.rings, with one line for each ring that a cell must have: the set, the ring's name, its taps (`substrate` for p+ taps, `nwell` for n+ taps) and the device layers it encloses (Magic's names, such as nmos or pmos). The generator never writes this list. Every family with devices must have one, and `make ringcheck` fails for a family without it.
 
 `tclsh checks/ringcheck.tcl MAG RINGS SET` reads a flat .mag and checks each listed ring on its own. The tap rectangles of the ring's kind are grouped into connected pieces, and the ring is the largest piece whose bounding box holds one of its devices and no other device. A piece around foreign devices belongs to another ring, so an inner ring can't hide behind the outer one. The ring's rectangles are the walls, the grid is made of their own edges and the devices' edges, and a flood starts just outside. The check prints one line a ring, `closed`, `ring open` when the flood reaches a listed device, or `ring missing` when no piece qualifies, and exits 1 unless every ring is closed. A ring therefore passes only when one connected piece of its taps encloses every listed device and its bounding box holds no other device. Only a piece that holds a tap contact counts. The kit's npn13G2 carries an uncontacted p+ ring of its own, which would otherwise pass for a guard ring around a lone device. Magic writes the npn13G2's emitter and base as triangles as well as rectangles. A triangle on a device layer counts as its whole bounding box, and one on a tap layer is never a wall, so neither can make a ring look closed. A file that can't be read, a subcell, a set with no ring line, or a ring whose devices are absent fails as well.
 
