@@ -8,7 +8,7 @@ export PDK
 TCLSH ?= tclsh
 BUILD := build/primitives
 SETS := a b c
-FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair
+FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair switch
 CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
 RINGS := $(filter %ring_a %ring_b %ring_c,$(CELLS))
 LIBRARY := $(wildcard primitives/lib/*.tcl) primitives/build.tcl

@@ -18,6 +18,7 @@ set checks {
     sub_ring check_ring
     nwell_ring check_ring
     cc_pair check_pair
+    switch check_switch
 }
 if {![dict exists $checks $family]} {
     quit_with "unknown family $family"
@@ -57,7 +58,7 @@ puts $channel [list set parameters $parameters]
 puts $channel [list set folder $run]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror ring pair} {
+    foreach library {params draw netlist mirror ring pair switch} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

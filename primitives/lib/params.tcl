@@ -169,3 +169,35 @@ proc params::check_pair {set} {
     }
     return $set
 }
+
+proc params::check_switch {set} {
+    variable lmin
+    variable wmin
+    check_kit $set
+    check_known $set {kit kind wn wp l fingers}
+    if {![dict exists $set kind]} {
+        fail "parameter kind missing"
+    }
+    set kind [dict get $set kind]
+    if {$kind ni {nmos tgate inverter}} {
+        fail "unknown kind $kind (nmos, tgate or inverter)"
+    }
+    set widths wn
+    if {$kind eq "nmos"} {
+        if {[dict exists $set wp]} {
+            fail "parameter wp has no device in kind nmos"
+        }
+    } else {
+        lappend widths wp
+    }
+    foreach key $widths {
+        set w [number $set $key $wmin]
+        on_grid $key $w
+        if {$w < 0.5} {
+            fail "parameter $key = $w leaves no room for a via on the contacts (0.5 um at least)"
+        }
+    }
+    on_grid l [number $set l $lmin]
+    whole $set fingers 1
+    return $set
+}
