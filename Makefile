@@ -69,3 +69,18 @@ test: primitives
 
 clean:
 	rm -rf build
+
+# switch figures at the five corners, one after another because signoff empties one run folder a bench
+SWITCH_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+SWITCH_RUN := build/signoff/primitives.sim.switch/spec/switch
+.PHONY: switch-report
+switch-report: $(SETS:%=$(BUILD)/switch_%.gds)
+	rm -rf build/switch_report
+	mkdir -p build/switch_report
+	for corner in $(SWITCH_CORNERS); do \
+	    signoff sim signoff/primitives.toml switch --corner $$corner > build/switch_report/$$corner.out || exit 1; \
+	    cp $(SWITCH_RUN)/$$corner/run.log build/switch_report/$$corner.log || exit 1; \
+	done
+	$(TCLSH) benches/switch_report.tcl doc/switch_report.md primitives/switch.sets \
+	    "sources at commit $$(git describe --always --dirty)" \
+	    $(foreach corner,$(SWITCH_CORNERS),$(corner) build/switch_report/$(corner).log)
