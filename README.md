@@ -28,6 +28,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | nmos mirror | nmos_mirror_a, _b, _c | in, out, VSS | W and L per finger, reference fingers, ratio, design current |
 | pmos mirror | pmos_mirror_a, _b, _c | in, out, VDD | the same |
 | common-centroid pair | cc_pair_a, _b, _c | da, ga, db, gb, s, body | device, W and L per finger, fingers of each side, design current of each side |
+| switch | switch_a, _b, _c | by kind, see Switch family | kind, W of each nmos and pmos finger, L, fingers of each device |
 | substrate ring | sub_ring_a, _b, _c | ring | inner width and height, ring width |
 | n-well ring | nwell_ring_a, _b, _c | ring | the same |
 
@@ -68,6 +69,7 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | mirror_mc | benches/mirror_mc.sp | ratio_pct of each mirror under mismatch, and ratio_pct of nmos_mirror_a as the row's figure |
 | pair | benches/pair.sp | offset_mv of each pair, both sides diode-connected at the set's current |
 | pair_mc | benches/pair_mc.sp | signed offset_mv_CELL of each pair under mismatch, and offset_mv of cc_pair_a as the row's figure |
+| switch | benches/switch.sp | on-resistance of switch_a and switch_b, pull-down and pull-up resistance and threshold of switch_c, and the probe's operating point (no row yet) |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -76,6 +78,37 @@ The pair benches are tested in tests/pair_bench.test on stand-ins of the generat
 On the rc-extracted pairs the systematic offset was 0.011 mV (cc_pair_a), 0.030 to 0.032 mV (cc_pair_b) and 0.034 mV at most (cc_pair_c) over the five corners, against the 0.5 mV limit (`signoff run signoff/primitives.toml`, spec/values.csv). Its source is the wiring, since the A units sit at the ends of the row and their drain track is the longer one.
 
 The mismatch spread can be checked against the kit's Pelgrom terms, which give each finger a threshold sigma of 3.9 mV (nmos) or 2.2 mV (pmos) over the square root of its area in um2. The offset of two sides of N fingers is then sqrt(2/N) times the finger's sigma, 1.95 mV for cc_pair_a, 1.10 mV for cc_pair_b and 0.55 mV for cc_pair_c, with the current factor adding under 0.1 mV. `signoff sim signoff/primitives.toml pair_mc --corner tt --samples 1000` gave 1.90, 1.09 and 0.56 mV, within 3% of these (1000 samples leave about 2% uncertainty on a sigma). The row's own 40 samples gave 2.30 mV, and 300 samples gave 2.13 mV.
+
+## Switch family
+
+The switch family draws sg13_lv_nmos and sg13_lv_pmos from Magic's generator in three kinds. An nmos switch is one nmos strip. A transmission gate (tgate) is an nmos and a pmos strip in parallel between a and b, with separate gates. An inverter joins the two gates and puts the sources on the rails. The nmos sits in a substrate ring and the pmos in an n-well with an n-well ring, and the two rings are placed side by side with 0.6 um from the substrate ring to the n-well, never one inside the other, so that the ring check can tell them apart.
+
+Each strip has the set's number of fingers. The even contact columns (the outer ones) drop to a Metal1 bus under the strip, and the odd ones go to one Metal2 track that runs through both strips. In an inverter the bus is joined to the ring, so the sources sit on VSS or VDD. Metal2 bridges over the rings join the two buses of a transmission gate and the two gate rows of an inverter. The via on each odd column needs a finger at least 0.5 um wide. No dummies are drawn.
+
+| Port | Kinds | Layer | Function |
+|---|---|---|---|
+| a | nmos, tgate | Metal1 | even columns, the outer side of the switch |
+| b | nmos, tgate | Metal2 | odd columns, the shared middle side |
+| g | nmos, tgate | Metal1 | nmos gate, on when high |
+| gb | tgate | Metal1 | pmos gate, on when low |
+| in | inverter | Metal1 | both gates |
+| out | inverter | Metal2 | both drains |
+| VDD | tgate, inverter | Metal1 | n-well ring and pmos body |
+| VSS | every kind | Metal1 | substrate ring and nmos body |
+
+| Set | Kind | nmos finger | pmos finger | L | Fingers |
+|---|---|---|---|---|---|
+| a | nmos | 2 um | | 0.13 um | 2 |
+| b | tgate | 1 um | 2 um | 0.13 um | 2 |
+| c | inverter | 0.5 um | 1 um | 0.13 um | 1 |
+
+We took a for a reset or tie switch on nodes near ground, where an nmos alone conducts, b for the reset and tap gates near mid-supply with the pmos twice as wide to make up for its lower mobility, and c as the small inverter that gives the complement of RST or POR to a gate's pmos.
+
+`make switch-report` runs the switch bench with `signoff sim` at tt, ss_hot, ss_cold, ff_cold and ff_hot, one after another, and benches/switch_report.tcl writes the switch report (doc/switch_report.md) from the five logs. The bench holds 10 mV across each switch, centred on vdd/2, with the gates fully on, and reads the on-resistance as 10 mV over the current. The inverter's pull-down and pull-up resistances are V/I with the output held at vdd/2 and the input on the opposite rail, and its threshold is the output voltage with in tied to out. No [[spec]] row uses these figures yet. The script fails on a missing or empty log, a figure that is missing, printed twice or not a number, and a missing tt corner, and it replaces the report only when every figure was read.
+
+At mid-supply both devices are close to threshold, so the switch resistances grow steeply at the slow corners. At ss_cold the transmission gate reads about 24 times its tt value, which is the case that the tap gates of the shaper must be sized for.
+
+The report holds the nmos switch at tt against 1/(mu Cox W/L (VGS - VT)), with W/L from set a. mu Cox and VT come from the operating point of a probe in the same deck, one bare finger of set a at the same bias. mu Cox is its linear-region gm divided by VDS and by W/L, and VT is the model's threshold. At tt the switch is only about 0.1 V above threshold, so the square law is a rough guide here. The script fails when the bench and the hand figure are more than a factor of 1.5 apart either way, which a missing finger, a halved W or a wrong gate bias would exceed. On the rc-extracted switch_a the bench read 1.12 times the hand figure. tests/switch_bench.test runs the deck on resistor stand-ins whose figures are known by hand (1 and 2 kOhm switches, an inverter with 1200 and 857 Ohm and a 0.65 V threshold), repeats the hand comparison on the generator's own netlists, and checks that the probe has set a's W and L.
 
 ## Tools
 
