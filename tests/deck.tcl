@@ -20,6 +20,10 @@ proc deck::run {root deck netlists} {
     set dir [file join $tmp deck_[pid]_[clock clicks]]
     file mkdir $dir
     file copy [file join $models .spiceinit] $dir
+    # ngspice runs two OpenMP threads unless told otherwise
+    set channel [open [file join $dir .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
     set channel [open [file join $root $deck]]
     set lines [split [read $channel] \n]
     close $channel
