@@ -19,6 +19,7 @@ set checks {
     nwell_ring check_ring
     cc_pair check_pair
     npn_pair check_npn_pair
+    switch check_switch
 }
 if {![dict exists $checks $family]} {
     quit_with "unknown family $family"
@@ -73,7 +74,7 @@ puts $channel [list set folder $run]
 puts $channel [list set device_gds $device_gds]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror ring pair npn} {
+    foreach library {params draw netlist mirror ring pair npn switch} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

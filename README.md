@@ -2,7 +2,7 @@
 
 PAMPA is the charge-sensitive front end of a timing channel for a space-borne LGAD tracker, on the open IHP SG13G2 kit. The input device is an npn13G2. Its feedback combines cap_cmim and lv PMOS capacitors whose floating wells switch in as the output swings, so that 45 fC to 16 pC fit in one range. A reset path, an RC-CR shaper with shaping times of 10, 15, 25 and 45 ns, and a beta-multiplier bias with start-up and power-down complete the channel. Every cell of the channel is drawn by our own Magic generators in primitives/, and no kit macro or standard cell is used.
 
-Release 1 is the primitive library. Five families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring), the common-centroid pair and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so fifteen cells are built today.
+Release 1 is the primitive library. Seven families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring), the common-centroid pair, the npn13G2 pair, the switch family and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so 21 cells are built today.
 
 ## Getting started
 
@@ -31,6 +31,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | substrate ring | sub_ring_a, _b, _c | ring | inner width and height, ring width |
 | n-well ring | nwell_ring_a, _b, _c | ring | the same |
 | npn13G2 pair | npn_pair_a, _b, _c | ca, ba, ea, cb, bb, eb, sub | emitters of each device (nx), arrangement of the devices in the row, collector current of each emitter |
+| switch | switch_a, _b, _c | by kind, in the table below | kind (nmos, tgate, inverter), W of each nmos and pmos finger, L, fingers of each device |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
@@ -47,6 +48,29 @@ An npn pair (npn_pair) is a row of kit npn13G2 devices, one for each letter of i
 | c | 1 | BBABB | 5 uA | a 1:4 replica pair, common centroid |
 
 Several emitters are either one device with nx above 1 (set b) or repeated devices (set c), never m= on a cell of ours.
+
+The switch family draws sg13_lv_nmos and sg13_lv_pmos from Magic's generator in three kinds. An nmos switch is one nmos strip. A transmission gate (tgate) is an nmos and a pmos strip in parallel between a and b, with separate gates. An inverter joins the two gates and puts the sources on the rails. The nmos sits in a substrate ring and the pmos in an n-well with an n-well ring, and the two rings are placed side by side with 0.6 um from the substrate ring to the n-well, never one inside the other, so that the ring check can tell them apart.
+
+Each strip has the set's number of fingers. The even contact columns (the outer ones) drop to a Metal1 bus under the strip, and the odd ones go to one Metal2 track that runs through both strips. In an inverter the bus is joined to the ring, so the sources sit on VSS or VDD. Metal2 bridges over the rings join the two buses of a transmission gate and the two gate rows of an inverter. The via on each odd column needs a finger at least 0.5 um wide. No dummies are drawn.
+
+| Port | Kinds | Layer | Function |
+|---|---|---|---|
+| a | nmos, tgate | Metal1 | even columns, the outer side of the switch |
+| b | nmos, tgate | Metal2 | odd columns, the shared middle side |
+| g | nmos, tgate | Metal1 | nmos gate, on when high |
+| gb | tgate | Metal1 | pmos gate, on when low |
+| in | inverter | Metal1 | both gates |
+| out | inverter | Metal2 | both drains |
+| VDD | tgate, inverter | Metal1 | n-well ring and pmos body |
+| VSS | every kind | Metal1 | substrate ring and nmos body |
+
+| Set | Kind | nmos finger | pmos finger | L | Fingers |
+|---|---|---|---|---|---|
+| a | nmos | 2 um | | 0.13 um | 2 |
+| b | tgate | 1 um | 2 um | 0.13 um | 2 |
+| c | inverter | 0.5 um | 1 um | 0.13 um | 1 |
+
+We took a for a reset or tie switch on nodes near ground, where an nmos alone conducts, b for the reset and tap gates near mid-supply with the pmos twice as wide to make up for its lower mobility, and c as the small inverter that gives the complement of RST or POR to a gate's pmos.
 
 ## Checks of our own
 
@@ -80,6 +104,7 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | pair | benches/pair.sp | offset_mv of each pair, both sides diode-connected at the set's current |
 | pair_mc | benches/pair_mc.sp | signed offset_mv_CELL of each pair under mismatch, and offset_mv of cc_pair_a as the row's figure |
 | npnpair | benches/npnpair.sp | dvbe_mv of each npn pair, both sides diode-connected at the set's current per emitter |
+| switch | benches/switch.sp | on-resistance of switch_a and switch_b, pull-down and pull-up resistance and threshold of switch_c, and the probe's operating point (no row yet) |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -92,6 +117,12 @@ The mismatch spread can be checked against the kit's Pelgrom terms, which give e
 The npn pair bench feeds each side its emitter count times the set's current per emitter, so both sides run at equal current density and dvbe_mv is |VBE(A) - VBE(B)| at equal collector currents. tests/npn_bench.test ties these currents to the parameter sets and runs the deck on stand-ins with 100 Ohm in one side's emitter, which must read that side's current times 100 Ohm (2, 20 and 0.5 mV with A degenerated, 2, 20 and 2 mV with B degenerated).
 
 On the extracted pairs dvbe_mv was under 1e-8 mV at every corner (`signoff run signoff/primitives.toml`, spec/values.csv), which is the devices alone. signoff gives an npn13G2 cell's wiring no resistance (`signoff help drawn`, Traps), and Magic's own extraction leaves the emitter unconnected, so the emitter tracks are checked by hand instead. In npn_pair_c the four B devices sit one and two device pitches (6.56 um) from the port in the middle of the row, on a Metal3 track 0.5 um wide. At the kit's typical 0.088 Ohm a square that is 1.15 Ohm a pitch, the B emitters sit 2 I R and 3 I R above the port, and the B side's VBE at its base is raised by their mean, 2.5 I R, or 0.0144 mV at 5 uA. The same test runs the deck with these resistors in a stand-in and reads 0.0144 mV. At the wcs metal (0.103 Ohm a square) it is 0.017 mV. The A ports of set c sit on the A device itself, and sets a and b are mirror images about the middle, so their tracks add nothing to first order. The wiring therefore stays at under 4% of the 0.5 mV limit.
+
+`make switch-report` runs the switch bench with `signoff sim` at tt, ss_hot, ss_cold, ff_cold and ff_hot, one after another, and benches/switch_report.tcl writes the switch report (doc/switch_report.md) from the five logs. The bench holds 10 mV across each switch, centred on vdd/2, with the gates fully on, and reads the on-resistance as 10 mV over the current. The inverter's pull-down and pull-up resistances are V/I with the output held at vdd/2 and the input on the opposite rail, and its threshold is the output voltage with in tied to out. No [[spec]] row uses these figures yet. The script fails on a missing or empty log, a figure that is missing, printed twice or not a number, and a missing tt corner, and it replaces the report only when every figure was read.
+
+At mid-supply both devices are close to threshold, so the switch resistances grow steeply at the slow corners. At ss_cold the transmission gate reads about 24 times its tt value, which is the case that the tap gates of the shaper must be sized for.
+
+The report holds the nmos switch at tt against 1/(mu Cox W/L (VGS - VT)), with W/L from set a. mu Cox and VT come from the operating point of a probe in the same deck, one bare finger of set a at the same bias. mu Cox is its linear-region gm divided by VDS and by W/L, and VT is the model's threshold. At tt the switch is only about 0.1 V above threshold, so the square law is a rough guide here. The script fails when the bench and the hand figure are more than a factor of 1.5 apart either way, which a missing finger, a halved W or a wrong gate bias would exceed. On the rc-extracted switch_a the bench read 1.12 times the hand figure. tests/switch_bench.test runs the deck on resistor stand-ins whose figures are known by hand (1 and 2 kOhm switches, an inverter with 1200 and 857 Ohm and a 0.65 V threshold), repeats the hand comparison on the generator's own netlists, and checks that the probe has set a's W and L.
 
 ## Tools
 
