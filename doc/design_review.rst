@@ -166,7 +166,12 @@ to the specification.
      - binding: four shaping times
      - A shaping bench over every code and corner. Each tap gate stays under
        2% of the segment that it shorts.
-     - Not built yet: shape_peak.
+     - Primitives: the switch report (``make switch-report``) gives the
+       transmission gate's on-resistance at mid-supply at the five corners,
+       2.6 kOhm at tt and 61 kOhm at ss_cold for switch_b, so a tap gate near
+       mid-supply can't meet the 2% rule and the taps must sit where the
+       gates see a low level. Not built yet: shape_peak, and the tap gates'
+       share of each segment.
    * - 14
      - After POR the CSA sits 60 to 220 mV from V_BL, and a 2.5 us servo
        closes that in 6 to 25 us. An open-loop preset of the integrator would
