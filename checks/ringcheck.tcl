@@ -69,24 +69,18 @@ proc ringcheck::read_mag {path} {
         if {[regexp {^use } $line]} {
             fail "$path:$number: a subcell is used; the check reads a flattened layout"
         }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+        if {[regexp {^(rect|tri) (-?\d+) (-?\d+) (-?\d+) (-?\d+)( [ns][ew])?$} $line -> shape x1 y1 x2 y2 direction]} {
+            if {($shape eq "tri") != ($direction ne "")} {
+                fail "$path:$number: unreadable line: $line"
+            }
+            set what [expr {$shape eq "rect" ? "rectangle" : "triangle"}]
             if {$section eq "" || $section in {labels properties}} {
-                fail "$path:$number: a rectangle outside a layer section"
+                fail "$path:$number: a $what outside a layer section"
             }
             if {$x1 >= $x2 || $y1 >= $y2} {
-                fail "$path:$number: empty rectangle $x1 $y1 $x2 $y2"
+                fail "$path:$number: empty $what $x1 $y1 $x2 $y2"
             }
-            dict lappend layers $section [list $x1 $y1 $x2 $y2]
-            continue
-        }
-        if {[regexp {^tri (-?\d+) (-?\d+) (-?\d+) (-?\d+) ([ns][ew])$} $line -> x1 y1 x2 y2 -]} {
-            if {$section eq "" || $section in {labels properties}} {
-                fail "$path:$number: a triangle outside a layer section"
-            }
-            if {$x1 >= $x2 || $y1 >= $y2} {
-                fail "$path:$number: empty triangle $x1 $y1 $x2 $y2"
-            }
-            dict lappend triangles $section [list $x1 $y1 $x2 $y2]
+            dict lappend [expr {$shape eq "rect" ? "layers" : "triangles"}] $section [list $x1 $y1 $x2 $y2]
             continue
         }
         if {$section eq "labels" && [regexp {^(rlabel|flabel|port) } $line]} continue

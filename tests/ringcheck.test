@@ -114,6 +114,7 @@ foreach {mag pattern} {
     ring_empty_rect.mag  {empty rectangle 60 40 40 60}
     ring_garbled_triangle.mag {unreadable line: tri 40 40 60 60 up}
     ring_empty_triangle.mag   {empty triangle 60 40 40 60}
+    ring_bare_triangle.mag    {unreadable line: tri 40 40 60 60}
     no_such.mag          {no layout at}
 } {
     test unreadable-$mag "$mag fails" -body {

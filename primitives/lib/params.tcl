@@ -56,6 +56,12 @@ proc params::number {set key {minimum ""}} {
     return $value
 }
 
+proc params::positive {set key} {
+    if {[number $set $key] <= 0} {
+        fail "parameter $key must be above zero"
+    }
+}
+
 proc params::on_grid {key value} {
     variable grid
     set steps [expr {$value / $grid}]
@@ -132,10 +138,7 @@ proc params::check_mirror {set device} {
         fail "parameter fingers must be even, not $fingers"
     }
     whole $set ratio 1
-    number $set current 0
-    if {[dict get $set current] <= 0} {
-        fail "parameter current must be above zero"
-    }
+    positive $set current
     return [dict replace $set device $device]
 }
 
@@ -163,10 +166,7 @@ proc params::check_pair {set} {
     if {$fingers % 4} {
         fail "parameter fingers must be a multiple of 4, not $fingers"
     }
-    number $set current
-    if {[dict get $set current] <= 0} {
-        fail "parameter current must be above zero"
-    }
+    positive $set current
     return $set
 }
 
@@ -184,10 +184,7 @@ proc params::check_npn_pair {set} {
     if {![regexp {^[AB]+$} $arrangement] || [string first A $arrangement] < 0 || [string first B $arrangement] < 0} {
         fail "parameter arrangement must hold A and B devices and nothing else, not $arrangement"
     }
-    number $set current
-    if {[dict get $set current] <= 0} {
-        fail "parameter current must be above zero"
-    }
+    positive $set current
     return $set
 }
 

@@ -101,6 +101,7 @@ dict set files ring_hierarchy.mag [string map {"<< end >>\n" "use nmos_mirror_a 
 dict set files ring_nokit.mag [string map {"tech ihp-sg13g2" "tech nokit"} $good]
 dict set files ring_empty_rect.mag [string map {"rect 40 40 60 60" "rect 60 40 40 60"} $good]
 dict set files ring_garbled_triangle.mag [string map {"rect 40 40 60 60" "tri 40 40 60 60 up"} $good]
+dict set files ring_bare_triangle.mag [string map {"rect 40 40 60 60" "tri 40 40 60 60"} $good]
 dict set files ring_empty_triangle.mag [string map {"rect 40 40 60 60" "tri 60 40 40 60 nw"} $good]
 
 dict for {name text} $files {
