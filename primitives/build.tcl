@@ -58,6 +58,10 @@ if {$family eq "npn_pair"} {
     }
     set device_gds [file join $run ${cell}_q.gds]
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    # the kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder, so builds running side by side would delete each other's files
+    set ::env(TMPDIR) [file join $run tmp]
+    file mkdir $::env(TMPDIR)
     if {[catch {exec klayout -zz -rd nx=[dict get $parameters nx] -rd name=${cell}_q -rd out=$device_gds \
             -r [file join $root primitives lib npn13g2.py] < /dev/null 2>@1} message] || ![file exists $device_gds]} {
         quit_with "$cell: KLayout wrote no npn13G2 ($message)"
