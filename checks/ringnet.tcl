@@ -1,7 +1,7 @@
 # Stand-in for LVS of a ring cell, which holds no device:
 # tclsh checks/ringnet.tcl LAYOUT_FOLDER RUN_FOLDER CELL ...
 # Magic extracts each ring, and the extracted subcircuit must hold no device and exactly the ports
-# of the generator's netlist.
+# of the generator's netlist, whose ptap1 or ntap1 tie counts as a wire.
 
 namespace eval ringnet {}
 
@@ -20,6 +20,8 @@ proc ringnet::subckt {text} {
             set ports [lsort $rest]
         } elseif {[regexp -nocase {^\.ends} $line]} {
         } elseif {[regexp -nocase {^\.} $line]} {
+        } elseif {[regexp -nocase {^R\S*\s+\S+\s+\S+\s+(ptap1|ntap1)(\s|$)} $line]} {
+            # the kit's tie device, a wire to everything but the kit's LVS deck
         } elseif {[regexp {^[A-Za-z]} $line]} {
             incr devices
         } else {

@@ -105,6 +105,18 @@ foreach suffix {mag gds spice} {
         quit_with "$cell: Magic wrote no $cell.$suffix"
     }
 }
+# the kit's LVS deck takes a ring as a tie device only under its text label, which Magic cannot write
+set ties {sub_ring sub! nwell_ring well}
+if {[dict exists $ties $family]} {
+    if {[auto_execok klayout] eq ""} {
+        quit_with "klayout is not on the PATH"
+    }
+    set point [expr {-[dict get $parameters ring] / 2.0}]
+    if {[catch {exec klayout -zz -rd gds=[file join $run $cell.gds] -rd text=[dict get $ties $family] \
+            -rd x=$point -rd y=$point -r [file join $root primitives lib tielabel.py] < /dev/null 2>@1} message]} {
+        quit_with "$cell: KLayout wrote no tie label ($message)"
+    }
+}
 foreach suffix {mag gds spice} {
     file rename -force [file join $run $cell.$suffix] [file join $folder $cell.$suffix]
 }
