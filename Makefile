@@ -9,6 +9,7 @@ TCLSH ?= tclsh
 BUILD := build/primitives
 SETS := a b c
 FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair npn_pair switch
+FAMILIES += moscap_array
 CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
 RINGS := $(filter %ring_a %ring_b %ring_c,$(CELLS))
 LIBRARY := $(wildcard primitives/lib/*.tcl primitives/lib/*.py) primitives/build.tcl
@@ -85,3 +86,18 @@ switch-report: $(SETS:%=$(BUILD)/switch_%.gds)
 	$(TCLSH) benches/switch_report.tcl doc/switch_report.md primitives/switch.sets \
 	    "sources at commit $$(git describe --always --dirty)" \
 	    $(foreach corner,$(SWITCH_CORNERS),$(corner) build/switch_report/$(corner).log)
+
+# MOS-capacitor figures at the five corners and the gate step with both models at tt and ss_hot
+MOSCAP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MOSCAP_RUN := build/signoff/primitives.sim.moscap/spec/moscap
+.PHONY: moscap-report
+moscap-report: $(SETS:%=$(BUILD)/moscap_array_%.gds)
+	rm -rf build/moscap_report
+	mkdir -p build/moscap_report
+	for corner in $(MOSCAP_CORNERS); do \
+	    signoff sim signoff/primitives.toml moscap --corner $$corner > build/moscap_report/$$corner.out || exit 1; \
+	    cp $(MOSCAP_RUN)/$$corner/run.log build/moscap_report/$$corner.log || exit 1; \
+	done
+	$(TCLSH) benches/moscap_report.tcl doc/moscap_report.md primitives/moscap_array.sets build/moscap_report \
+	    "sources at commit $$(git describe --always --dirty)" \
+	    $(foreach corner,$(MOSCAP_CORNERS),$(corner) build/moscap_report/$(corner).log)

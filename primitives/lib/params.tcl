@@ -219,3 +219,15 @@ proc params::check_switch {set} {
     whole $set fingers 1
     return $set
 }
+
+proc params::check_moscap {set} {
+    variable lmin
+    variable wmin
+    check_kit $set
+    check_known $set {kit w l count}
+    foreach {key minimum} [list w $wmin l $lmin] {
+        on_grid $key [number $set $key $minimum]
+    }
+    whole $set count 1
+    return $set
+}
