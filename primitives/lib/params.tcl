@@ -228,6 +228,11 @@ proc params::check_moscap {set} {
     foreach {key minimum} [list w $wmin l $lmin] {
         on_grid $key [number $set $key $minimum]
     }
+    # Magic's generator widens a narrower strip at the contacts, and the routing expects a straight one
+    set w [dict get $set w]
+    if {$w < 0.3} {
+        fail "parameter w = $w leaves no room for a contact on each column (0.3 um at least)"
+    }
     whole $set count 1
     return $set
 }

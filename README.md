@@ -32,6 +32,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | n-well ring | nwell_ring_a, _b, _c | ring | the same |
 | npn13G2 pair | npn_pair_a, _b, _c | ca, ba, ea, cb, bb, eb, sub | emitters of each device (nx), arrangement of the devices in the row, collector current of each emitter |
 | switch | switch_a, _b, _c | by kind, in the table below | kind (nmos, tgate, inverter), W of each nmos and pmos finger, L, fingers of each device |
+| MOS-capacitor array | moscap_array_a, _b, _c | g, c, w | W and L of each unit, number of units |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
@@ -72,6 +73,20 @@ Each strip has the set's number of fingers. The even contact columns (the outer 
 
 We took a for a reset or tie switch on nodes near ground, where an nmos alone conducts, b for the reset and tap gates near mid-supply with the pmos twice as wide to make up for its lower mobility, and c as the small inverter that gives the complement of RST or POR to a gate's pmos.
 
+A MOS-capacitor array (moscap_array) is a row of sg13_lv_pmos units for the feedback of the CSA. Magic's generator draws the row as one strip with a finger for each unit, so neighbouring units share their contact columns. Every column drops to one Metal1 bus under the strip, which is the channel port c, and the gate row above the strip is g. An n-well ring closes the strip, and its Metal1 is the well port w, so the well can float or be tied apart from the channel as the channel's design needs. The netlist repeats the unit once per finger. A strip narrower than 0.3 um is widened at the contacts by the generator, so w must be at least 0.3 um.
+
+| Port | Layer | Function |
+|---|---|---|
+| g | Metal1 | every gate, the CSA output in the channel |
+| c | Metal1 | every source and drain, IN in the channel |
+| w | Metal1 | n-well ring and the units' body |
+
+| Set | W | L | Units | Role |
+|---|---|---|---|---|
+| a | 20 um | 10 um | 2 | the unit of the first estimate of the feedback |
+| b | 10 um | 2 um | 4 | a shorter unit of the same gate area in four pieces |
+| c | 4 um | 1 um | 4 | the shortest unit that keeps the on/off ratio above 10 |
+
 ## Checks of our own
 
 | Check | Command | Decides on |
@@ -105,6 +120,7 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | pair_mc | benches/pair_mc.sp | signed offset_mv_CELL of each pair under mismatch, and offset_mv of cc_pair_a as the row's figure |
 | npnpair | benches/npnpair.sp | dvbe_mv of each npn pair, both sides diode-connected at the set's current per emitter |
 | switch | benches/switch.sp | on-resistance of switch_a and switch_b, pull-down and pull-up resistance and threshold of switch_c, and the probe's operating point (no row yet) |
+| moscap | benches/moscap.sp | on_off_ratio and gate_well_ff_per_um2 of each array, and the capacitances and thresholds that they come from |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -123,6 +139,12 @@ On the extracted pairs dvbe_mv was under 1e-8 mV at every corner (`signoff run s
 At mid-supply both devices are close to threshold, so the switch resistances grow steeply at the slow corners. At ss_cold the transmission gate reads about 24 times its tt value, which is the case that the tap gates of the shaper must be sized for.
 
 The report holds the nmos switch at tt against 1/(mu Cox W/L (VGS - VT)), with W/L from set a. mu Cox and VT come from the operating point of a probe in the same deck, one bare finger of set a at the same bias. mu Cox is its linear-region gm divided by VDS and by W/L, and VT is the model's threshold. At tt the switch is only about 0.1 V above threshold, so the square law is a rough guide here. The script fails when the bench and the hand figure are more than a factor of 1.5 apart either way, which a missing finger, a halved W or a wrong gate bias would exceed. On the rc-extracted switch_a the bench read 1.12 times the hand figure. tests/switch_bench.test runs the deck on resistor stand-ins whose figures are known by hand (1 and 2 kOhm switches, an inverter with 1200 and 857 Ohm and a 0.65 V threshold), repeats the hand comparison on the generator's own netlists, and checks that the probe has set a's W and L.
+
+The moscap bench holds the channel (c) and the well (w) of each array at vdd and drives its gate with 1 V of AC at 1 MHz. A capacitance is the imaginary part of the AC current into the DC source of c or of w, over 2 pi f. The off state is zero gate-source voltage, and the on state is |VGS| = |Vth| + 1 V, where Vth is the PSP threshold that ngspice reports for a probe in the same deck, one bare kit unit of the set's W and L with all four terminals at vdd. on_off_ratio is the gate-to-channel capacitance on over off, and gate_well_ff_per_um2 is the gate-to-well capacitance off over the gate area (W L times the units). Both are printed once for each array, in the order a, b, c.
+
+tests/moscap_bench.test checks the deck three ways. Stand-ins with 100 fF from g to c and 7 fF from g to w must read back as drawn, which catches c and w swapped. The generator's netlists at tt are held against hand figures from the kit's model card: the on-state capacitance against Cox W L times the units (Cox is 17.5 fF/um2 from the 1.97 nm oxide), which the model undercuts by the inversion layer's depth and poly depletion, so the test asks for 0.55 to 1.0 of it; the off-state one against the two overlaps of each unit (0.44 fF/um of width each), within 0.75 to 1.5; and the gate-to-well figure against depletion under the p+ gate at zero bias (2.06 fF/um2), within 0.75 to 1.33. The bench read 0.68 to 0.69, 1.09 to 1.10 and 1.05 to 1.11 of these.
+
+`make moscap-report` runs the moscap bench with `signoff sim` at the five corners, then a gate step of one W 20 um, L 10 um unit (benches/moscap_nqs.sp) with the kit's plain model and with rfmode=1 at tt and ss_hot, each ngspice run in its own folder on one thread, and benches/moscap_report.tcl writes the MOS-capacitor report from the results. The step takes the gate from zero gate-source voltage to 1 V of overdrive in 1 ns, and once more to 0.2 V at tt. The channel charge is the integral of the current into the source of c, less the final state's gate leakage (about 24 nA for the unit at tt, which would otherwise grow the charge without end). The deck integrates with gear, because the ideal gate drive makes the trapezoidal rule ring in that current. The script fails on a missing, empty or garbled log or waveform, on a figure that is missing, printed twice or not its own set's, and on a charge that has not settled within 1 % over the last 50 ns, and it replaces the report only when every figure was read.
 
 ## Tools
 
