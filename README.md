@@ -142,7 +142,7 @@ The report holds the nmos switch at tt against 1/(mu Cox W/L (VGS - VT)), with W
 
 The moscap bench holds the channel (c) and the well (w) of each array at vdd and drives its gate with 1 V of AC at 1 MHz. A capacitance is the imaginary part of the AC current into the DC source of c or of w, over 2 pi f. The off state is zero gate-source voltage, and the on state is |VGS| = |Vth| + 1 V, where Vth is the PSP threshold that ngspice reports for a probe in the same deck, one bare kit unit of the set's W and L with all four terminals at vdd. on_off_ratio is the gate-to-channel capacitance on over off, and gate_well_ff_per_um2 is the gate-to-well capacitance off over the gate area (W L times the units). Both are printed once for each array, in the order a, b, c.
 
-tests/moscap_bench.test checks the deck three ways. Stand-ins with 100 fF from g to c and 7 fF from g to w must read back as drawn, which catches c and w swapped. The generator's netlists at tt are held against hand figures from the kit's model card: the on-state capacitance against Cox W L times the units (Cox is 17.5 fF/um2 from the 1.97 nm oxide), which the model undercuts by the inversion layer's depth and poly depletion, so the test asks for 0.55 to 1.0 of it; the off-state one against the two overlaps of each unit (0.44 fF/um of width each), within 0.75 to 1.5; and the gate-to-well figure against depletion under the p+ gate at zero bias (2.06 fF/um2), within 0.75 to 1.33. The bench read 0.68 to 0.69, 1.09 to 1.10 and 1.05 to 1.11 of these.
+tests/moscap_bench.test checks the deck three ways. Stand-ins with 100 fF from g to c and 7 fF from g to w must read back as drawn, which catches c and w swapped. The generator's netlists at tt are also held against hand figures from the kit's model card. The on-state capacitance is compared with Cox W L times the units (Cox is 17.5 fF/um2 from the 1.97 nm oxide). The model stays below that because of the inversion layer's depth and poly depletion, so the test asks for 0.55 to 1.0 of it. The off-state capacitance is compared with the two overlaps of each unit (0.44 fF/um of width each) within 0.75 to 1.5, and the gate-to-well figure with depletion under the p+ gate at zero bias (2.06 fF/um2) within 0.75 to 1.33. The bench read 0.68 to 0.69, 1.09 to 1.10 and 1.05 to 1.11 of these (`tclsh tests/moscap_bench.test` at commit 7a12feb). The figures of the extracted arrays at the five corners are in the MOS-capacitor report.
 
 `make moscap-report` runs the moscap bench with `signoff sim` at the five corners, then a gate step of one W 20 um, L 10 um unit (benches/moscap_nqs.sp) with the kit's plain model and with rfmode=1 at tt and ss_hot, each ngspice run in its own folder on one thread, and benches/moscap_report.tcl writes the MOS-capacitor report from the results. The step takes the gate from zero gate-source voltage to 1 V of overdrive in 1 ns, and once more to 0.2 V at tt. The channel charge is the integral of the current into the source of c, less the final state's gate leakage (about 24 nA for the unit at tt, which would otherwise grow the charge without end). The deck integrates with gear, because the ideal gate drive makes the trapezoidal rule ring in that current. The script fails on a missing, empty or garbled log or waveform, on a figure that is missing, printed twice or not its own set's, and on a charge that has not settled within 1 % over the last 50 ns, and it replaces the report only when every figure was read.
 
