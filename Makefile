@@ -9,6 +9,7 @@ TCLSH ?= tclsh
 BUILD := build/primitives
 SETS := a b c
 FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair npn_pair switch
+FAMILIES += rppd_string
 CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
 RINGS := $(filter %ring_a %ring_b %ring_c,$(CELLS))
 LIBRARY := $(wildcard primitives/lib/*.tcl primitives/lib/*.py) primitives/build.tcl

@@ -26,9 +26,12 @@
 #     MOS devices from M lines; as X calls they never match;
 #   - kit npn13G2 devices written as subcircuit calls become Q elements
 #     ("QXQ1 c b e sub npn13G2 Nx=4"), for the same reason;
-#   - MOS devices whose four terminals are one net (shorted dummies) are
-#     dropped: the deck's netlist simplification drops them on the layout
-#     side but keeps them on the schematic side, so they would never match.
+#   - kit poly resistors (rppd, rsil, rhigh) written as subcircuit calls
+#     become R elements ("RXR1 a b sub rppd w=0.5u l=4u"), for the same reason;
+#   - MOS devices whose four terminals are one net (shorted dummies), and
+#     poly resistors whose three are, are dropped: the deck's netlist
+#     simplification drops them on the layout side but keeps them on the
+#     schematic side, so they would never match.
 # w, l, m and ng are left as written (the kit reader uses w*m as total W and
 # ignores ng).
 #
@@ -126,7 +129,7 @@ proc klvs::convert_netlist {text} {
         }
     }
     set out {}
-    set nx 0; set nq 0; set ndummy 0; set ninc 0; set ndollar 0
+    set nx 0; set nq 0; set nr 0; set ndummy 0; set ninc 0; set ndollar 0
     foreach line $lines {
         set t [string trim $line]
         if {$t eq "" || [string index $t 0] eq "*"} {
@@ -174,12 +177,25 @@ proc klvs::convert_netlist {text} {
                 incr nq
                 continue
             }
+            # poly resistors likewise come from R lines only, and the deck drops those whose three
+            # terminals are one net (dummies) from the layout side
+            if {[regexp -nocase {^(rppd|rsil|rhigh)$} $model] && [llength $nets] == 3 && $first eq "X"} {
+                if {[llength [lsort -unique $nets]] == 1} {
+                    lappend out "* klvs: dropped shorted dummy: $t"
+                    incr ndummy
+                    continue
+                }
+                lappend out "R$t"
+                incr nr
+                continue
+            }
         }
         lappend out $line
     }
     if {$nx}      { lappend notes "$nx X-called MOS made M elements" }
     if {$nq}      { lappend notes "$nq X-called npn13G2 made Q elements" }
-    if {$ndummy}  { lappend notes "$ndummy shorted dummy MOS dropped" }
+    if {$nr}      { lappend notes "$nr X-called poly resistors made R elements" }
+    if {$ndummy}  { lappend notes "$ndummy shorted dummies dropped" }
     if {$ninc}    { lappend notes "$ninc .include/.lib lines dropped" }
     if {$ndollar} { lappend notes "$ndollar inline \$ comments removed" }
     return [list [join $out "\n"] $notes]

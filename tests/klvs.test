@@ -215,5 +215,19 @@ test klvs-3.2 {X-called kit npn13G2 of four nets become Q, other calls stay} -bo
     list [regexp -all -inline -line {^[^*].*$} $out] $notes
 } -result {{{.subckt p ca ba ea sub} {QXQA1 ca ba ea sub npn13G2 Nx=4 le=0.9u we=0.07u} {QXQB1 ca ba ea sub npn13g2v Nx=1} {XQC1 ca ba ea npn13G2} {XQD1 ca ba ea sub npn13G2x Nx=1} .ends} {{2 X-called npn13G2 made Q elements}}}
 
+test klvs-3.3 {X-called kit poly resistors of three nets become R, dummies dropped, other calls stay} -body {
+    set in [join {
+        {.subckt s a t1 b sub}
+        {XR1 a t1 sub rppd w=0.5u l=4u}
+        {XR2 t1 b sub rppd w=0.5u l=4u}
+        {XD1 sub sub sub rppd w=0.5u l=4u}
+        {XR3 a b rppd w=0.5u l=4u}
+        {XR4 a b sub rppdx w=0.5u l=4u}
+        {.ends}
+    } \n]
+    lassign [klvs::convert_netlist $in] out notes
+    list [regexp -all -inline -line {^[^*].*$} $out] $notes
+} -result {{{.subckt s a t1 b sub} {RXR1 a t1 sub rppd w=0.5u l=4u} {RXR2 t1 b sub rppd w=0.5u l=4u} {XR3 a b rppd w=0.5u l=4u} {XR4 a b sub rppdx w=0.5u l=4u} .ends} {{2 X-called poly resistors made R elements} {1 shorted dummies dropped}}}
+
 file delete -force $::klvs_test::tmp
 cleanupTests

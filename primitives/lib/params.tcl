@@ -219,3 +219,32 @@ proc params::check_switch {set} {
     whole $set fingers 1
     return $set
 }
+
+proc params::check_rstring {set} {
+    check_kit $set
+    check_known $set {kit w l segments taps}
+    set w [number $set w 0.5]
+    if {$w > 1000} {
+        fail "parameter w = $w is over the kit's maximum 1000"
+    }
+    on_grid w $w
+    on_grid l [number $set l 0.5]
+    set segments [whole $set segments 1]
+    if {![dict exists $set taps]} {
+        fail "parameter taps missing"
+    }
+    set last 0
+    foreach tap [dict get $set taps] {
+        if {![string is integer -strict $tap]} {
+            fail "tap $tap is not a whole number of segments"
+        }
+        if {$tap < 1 || $tap >= $segments} {
+            fail "tap $tap is outside the string, whose joints run from 1 to [expr {$segments - 1}]"
+        }
+        if {$tap <= $last} {
+            fail "taps must rise along the string from a, and $tap follows $last"
+        }
+        set last $tap
+    }
+    return $set
+}
