@@ -32,6 +32,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | n-well ring | nwell_ring_a, _b, _c | ring | the same |
 | npn13G2 pair | npn_pair_a, _b, _c | ca, ba, ea, cb, bb, eb, sub | emitters of each device (nx), arrangement of the devices in the row, collector current of each emitter |
 | switch | switch_a, _b, _c | by kind, in the table below | kind (nmos, tgate, inverter), W of each nmos and pmos finger, L, fingers of each device |
+| rppd string | rppd_string_a, _b, _c | a, t1 to tn, b, sub | segment width and length, segments, taps |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
@@ -72,6 +73,25 @@ Each strip has the set's number of fingers. The even contact columns (the outer 
 
 We took a for a reset or tie switch on nodes near ground, where an nmos alone conducts, b for the reset and tap gates near mid-supply with the pmos twice as wide to make up for its lower mobility, and c as the small inverter that gives the complement of RST or POR to a gate's pmos.
 
+An rppd string (rppd_string) is a row of straight rppd segments of one width and length, drawn by Magic's sg13g2 rppd generator in a single call and flattened into the cell. The segments have no bends, and their head contacts are plain contacts (`bar 0`), following the kit's rule CntB.h1 on bar contacts. Neighbouring segments are joined in series by Metal1 links, alternately at the top and at the bottom of the row, so a sits under the first segment and b at the free end of the last. One more segment at each end of the row is a dummy whose two heads are tied on Metal1 to the substrate ring around the row. That ring is the bulk of every segment (the third terminal, bn, of the kit's rppd model) and the port sub. A tap is labelled in the middle of the link at its joint, and the set names each tap's joint by the number of segments between it and a.
+
+Magic writes a resistor's body on PolyRes alone and writes no EXTBlock (111/0). The kit's LVS deck finds an rppd only under EXTBlock (without it the KLayout LVS of rppd_string_b reports a mismatch), and its DRC deck asks EXTBlock to enclose the resistor's poly (Rppd.d). The generator therefore has KLayout (primitives/lib/extblock.py) add EXTBlock to the written GDS, 0.18 um beyond each resistor's poly (Rppd.d) and merged across the 0.48 um gaps between segments. The ring's taps are 0.8 um from the poly, which keeps EXTBlock more than the 0.31 um that EXTB.c asks from the ring's pSD. Note that the .mag has no EXTBlock, so the GDS is the layout to use.
+
+| Port | Function |
+|---|---|
+| a | first end, under the first segment |
+| t1 to tn | taps in order from a |
+| b | last end |
+| sub | substrate ring and bulk of every segment |
+
+| Set | w | Segment length | Segments | Taps after segment | Segment at tt by hand | Role |
+|---|---|---|---|---|---|---|
+| a | 0.5 um | 4 um | 8 | 1 to 7 | 2.171 kOhm | code ladder of the shaper |
+| b | 1 um | 10 um | 4 | 1 to 3 | 2.639 kOhm | bias divider |
+| c | 2 um | 20 um | 6 | 1 and 3 | 2.620 kOhm | divider with unequal shares (1/6 and 1/2) |
+
+A set is refused when w is under the kit's 0.5 um or over its 1000 um, l is under 0.5 um, either is off the 5 nm grid, the string has no segment, or a tap is not a joint of the string (1 to segments minus 1) or does not come after the tap before it.
+
 ## Checks of our own
 
 | Check | Command | Decides on |
@@ -82,6 +102,8 @@ We took a for a reset or tie switch on nodes near ground, where an nmos alone co
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed' |
 
 `tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines and bipolar devices only from Q lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
+
+The kit's poly resistors (rppd, rsil, rhigh) are likewise built from R lines only, so X calls of them with three nets become R elements in the copy, and a resistor whose three terminals are one net (a dummy segment of an rppd string) is dropped.
 
 The ring families hold no device, and both signoff's LVS and the kit's deck refuse such a cell. checks/ringnet.tcl stands in for them, and their rows in signoff/pending say so.
 
@@ -105,6 +127,7 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | pair_mc | benches/pair_mc.sp | signed offset_mv_CELL of each pair under mismatch, and offset_mv of cc_pair_a as the row's figure |
 | npnpair | benches/npnpair.sp | dvbe_mv of each npn pair, both sides diode-connected at the set's current per emitter |
 | switch | benches/switch.sp | on-resistance of switch_a and switch_b, pull-down and pull-up resistance and threshold of switch_c, and the probe's operating point (no row yet) |
+| rstring | benches/rstring.sp | tap_err_pct of every tap of every rppd string, the same error with its sign (tap_dev_pct), and total_kohm of each string (no row) |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -123,6 +146,22 @@ On the extracted pairs dvbe_mv was under 1e-8 mV at every corner (`signoff run s
 At mid-supply both devices are close to threshold, so the switch resistances grow steeply at the slow corners. At ss_cold the transmission gate reads about 24 times its tt value, which is the case that the tap gates of the shaper must be sized for.
 
 The report holds the nmos switch at tt against 1/(mu Cox W/L (VGS - VT)), with W/L from set a. mu Cox and VT come from the operating point of a probe in the same deck, one bare finger of set a at the same bias. mu Cox is its linear-region gm divided by VDS and by W/L, and VT is the model's threshold. At tt the switch is only about 0.1 V above threshold, so the square law is a rough guide here. The script fails when the bench and the hand figure are more than a factor of 1.5 apart either way, which a missing finger, a halved W or a wrong gate bias would exceed. On the rc-extracted switch_a the bench read 1.12 times the hand figure. tests/switch_bench.test runs the deck on resistor stand-ins whose figures are known by hand (1 and 2 kOhm switches, an inverter with 1200 and 857 Ohm and a 0.65 V threshold), repeats the hand comparison on the generator's own netlists, and checks that the probe has set a's W and L.
+
+The rstring bench holds a at 0 V, b at vdd and sub at 0 V. A tap's share is its voltage over the string's, and tap_err_pct is 100 |share / drawn share - 1|, where the drawn share is the tap's segments from a over all segments of the string (for example 1/6 for t1 of rppd_string_c). tap_dev_pct keeps the sign, so a tap that reads low is negative.
+
+The strings are extracted with wire resistance (parasitics "rc"), so the links and the contacts count. On these netlists every tap was within 0.009% of its share at every corner, against the 0.5% limit (`signoff run signoff/primitives.toml --only drc,lvs,pex,spec` and `signoff sim signoff/primitives.toml rstring --corner CORNER`, at commit b66f4b6).
+
+| Corner | Worst tap_err_pct a | b | c | total_kohm a | b | c |
+|---|---|---|---|---|---|---|
+| tt | 0.0073% | 0.0042% | 0.0080% | 17.469 | 10.562 | 15.724 |
+| ss_hot | 0.0066% | 0.0038% | 0.0072% | 19.240 | 11.703 | 17.456 |
+| ss_cold | 0.0067% | 0.0039% | 0.0073% | 18.985 | 11.497 | 17.123 |
+| ff_cold | 0.0081% | 0.0047% | 0.0089% | 15.766 | 9.461 | 14.051 |
+| ff_hot | 0.0079% | 0.0046% | 0.0087% | 15.954 | 9.625 | 14.320 |
+
+The worst tap is always t1, whose share is the smallest. Its error in rppd_string_a is about 0.2 Ohm of the 17 kOhm string, which is the size of the difference between the contact resistance that the extraction gives an end (15.00 Ohm) and a joint (15.21 Ohm). A link is a Metal1 strip 0.26 um wide between contacts 0.98 um (set a) to 2.48 um (set c) apart, so at Magic's 0.11 Ohm a square it adds 0.4 to 1.0 Ohm, under 0.05% of a segment, and half of it falls on each side of the tap.
+
+tests/rstring_bench.test runs the deck at tt on the generator's own netlists. By hand, the kit's model gives a segment 260 Ohm a square over a width of w + 0.012 um (0.006 um in the rppd subcircuit and again as xw in its r3_cmc model), plus 35 Ohm um over w at each head. That is 2171, 2639 and 2620 Ohm for sets a, b and c, and total_kohm must be within 1% of the segments times this (17.370, 10.557 and 15.717 kOhm). The same test draws the second segment of every string 2% longer, which makes t1 read low and every later tap high (-0.23% and +0.70% at t1 and t2 of set a), and then 2% shorter, which turns the signs. Each signed error must be within 2% of the hand value, and tap_err_pct must be its absolute value. On equal segments the model's bias dependence leaves about 2e-4%. The test also checks that the deck's taps and drawn shares are those of the parameter sets. On the extracted strings total_kohm was 0.6% (a), 0.05% (b) and 0.04% (c) above the hand figure at tt, since the extracted contacts, less the model's own allowance for them, add about 12 Ohm to each segment of set a.
 
 ## Tools
 
