@@ -21,6 +21,7 @@ set checks {
     npn_pair check_npn_pair
     switch check_switch
     moscap_array check_moscap
+    rppd_string check_rstring
 }
 if {![dict exists $checks $family]} {
     quit_with "unknown family $family"
@@ -79,7 +80,7 @@ puts $channel [list set folder $run]
 puts $channel [list set device_gds $device_gds]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror ring pair npn switch moscap} {
+    foreach library {params draw netlist mirror ring pair npn switch moscap rstring} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

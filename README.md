@@ -33,6 +33,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | npn13G2 pair | npn_pair_a, _b, _c | ca, ba, ea, cb, bb, eb, sub | emitters of each device (nx), arrangement of the devices in the row, collector current of each emitter |
 | switch | switch_a, _b, _c | by kind, in the table below | kind (nmos, tgate, inverter), W of each nmos and pmos finger, L, fingers of each device |
 | MOS-capacitor array | moscap_array_a, _b, _c | g, c, w | W and L of each unit, number of units |
+| rppd string | rppd_string_a, _b, _c | a, t1 to tn, b, sub | segment width and length, segments, taps |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
@@ -87,6 +88,25 @@ A MOS-capacitor array (moscap_array) is a row of sg13_lv_pmos units for the feed
 | b | 10 um | 2 um | 4 | a shorter unit of the same gate area in four pieces |
 | c | 4 um | 1 um | 4 | the shortest unit that keeps the on/off ratio above 10 |
 
+An rppd string (rppd_string) is a row of straight rppd segments of one width and length, drawn by Magic's sg13g2 rppd generator in a single call and flattened into the cell. The segments have no bends, and their head contacts are plain contacts (`bar 0`), following the kit's rule CntB.h1 on bar contacts. Neighbouring segments are joined in series by Metal1 links, alternately at the top and at the bottom of the row, so a sits under the first segment and b at the free end of the last. One more segment at each end of the row is a dummy whose two heads are tied on Metal1 to the substrate ring around the row. That ring is the bulk of every segment (the third terminal, bn, of the kit's rppd model) and the port sub. A tap is labelled in the middle of the link at its joint, and the set names each tap's joint by the number of segments between it and a.
+
+Magic writes a resistor's body on PolyRes alone and writes no EXTBlock (111/0). The kit's LVS deck finds an rppd only under EXTBlock (without it the KLayout LVS of rppd_string_b reports a mismatch), and its DRC deck asks EXTBlock to enclose the resistor's poly (Rppd.d). The generator therefore has KLayout (primitives/lib/extblock.py) add EXTBlock to the written GDS, 0.18 um beyond each resistor's poly (Rppd.d) and merged across the 0.48 um gaps between segments. The ring's taps are 0.8 um from the poly, which keeps EXTBlock more than the 0.31 um that EXTB.c asks from the ring's pSD. Note that the .mag has no EXTBlock, so the GDS is the layout to use.
+
+| Port | Function |
+|---|---|
+| a | first end, under the first segment |
+| t1 to tn | taps in order from a |
+| b | last end |
+| sub | substrate ring and bulk of every segment |
+
+| Set | w | Segment length | Segments | Taps after segment | Segment at tt by hand | Role |
+|---|---|---|---|---|---|---|
+| a | 0.5 um | 4 um | 8 | 1 to 7 | 2.171 kOhm | code ladder of the shaper |
+| b | 1 um | 10 um | 4 | 1 to 3 | 2.639 kOhm | bias divider |
+| c | 2 um | 20 um | 6 | 1 and 3 | 2.620 kOhm | divider with unequal shares (1/6 and 1/2) |
+
+A set is refused when w is under the kit's 0.5 um or over its 1000 um, l is under 0.5 um, either is off the 5 nm grid, the string has no segment, or a tap is not a joint of the string (1 to segments minus 1) or does not come after the tap before it.
+
 ## Checks of our own
 
 | Check | Command | Decides on |
@@ -99,6 +119,8 @@ A MOS-capacitor array (moscap_array) is a row of sg13_lv_pmos units for the feed
 `tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines and bipolar devices only from Q lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
 
 A ring cell's netlist holds the kit's tie device, a ptap1 for the substrate ring and an ntap1 for the n-well ring, with the tap's area and perimeter (for sub_ring_a, a 0.6 um ring around 5 by 5 um, A = 6.2 x 6.2 - 25 = 13.44 um2 and P = 44.8 um). The kit's deck makes that device only where the TEXT layer (63/0) carries "sub!" over Substrate or "well" over the n-well. Magic never writes that layer, so `build.tcl` has KLayout add the label at the port's corner of the ring (primitives/lib/tielabel.py). With it the kit's deck matches all six rings and checks their tap's size. signoff's LVS takes the tie as a wire and refuses a cell whose schematic then holds no device, so checks/ringnet.tcl stands in for it, and the two 'tool:' rows in signoff/pending say so.
+
+The kit's poly resistors (rppd, rsil, rhigh) are likewise built from R lines only, so X calls of them with three nets become R elements in the copy, and a resistor whose three terminals are one net (a dummy segment of an rppd string) is dropped.
 
 ### Ring check
 
@@ -121,6 +143,8 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | npnpair | benches/npnpair.sp | dvbe_mv of each npn pair, both sides diode-connected at the set's current per emitter |
 | switch | benches/switch.sp | on-resistance of switch_a and switch_b, pull-down and pull-up resistance and threshold of switch_c, and the probe's operating point (no row yet) |
 | moscap | benches/moscap.sp | on_off_ratio and gate_well_ff_per_um2 of each array, and the capacitances and thresholds that they come from |
+
+| rstring | benches/rstring.sp | tap_err_pct of every tap of every rppd string, the same error with its sign (tap_dev_pct), and total_kohm of each string (no row) |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -145,6 +169,21 @@ The moscap bench holds the channel (c) and the well (w) of each array at vdd and
 tests/moscap_bench.test checks the deck three ways. Stand-ins with 100 fF from g to c and 7 fF from g to w must read back as drawn, which catches c and w swapped. The generator's netlists at tt are also held against hand figures from the kit's model card. The on-state capacitance is compared with Cox W L times the units (Cox is 17.5 fF/um2 from the 1.97 nm oxide). The model stays below that because of the inversion layer's depth and poly depletion, so the test asks for 0.55 to 1.0 of it. The off-state capacitance is compared with the two overlaps of each unit (0.44 fF/um of width each) within 0.75 to 1.5, and the gate-to-well figure with depletion under the p+ gate at zero bias (2.06 fF/um2) within 0.75 to 1.33. The bench read 0.68 to 0.69, 1.09 to 1.10 and 1.05 to 1.11 of these (`tclsh tests/moscap_bench.test` at commit 7a12feb). The figures of the extracted arrays at the five corners are in the MOS-capacitor report.
 
 `make moscap-report` runs the moscap bench with `signoff sim` at the five corners, then a gate step of one W 20 um, L 10 um unit (benches/moscap_nqs.sp) with the kit's plain model and with rfmode=1 at tt and ss_hot, each ngspice run in its own folder on one thread, and benches/moscap_report.tcl writes the MOS-capacitor report from the results. The step takes the gate from zero gate-source voltage to 1 V of overdrive in 1 ns, and once more to 0.2 V at tt. The channel charge is the integral of the current into the source of c, less the final state's gate leakage (about 24 nA for the unit at tt, which would otherwise grow the charge without end). The deck integrates with gear, because the ideal gate drive makes the trapezoidal rule ring in that current. The script fails on a missing, empty or garbled log or waveform, on a figure that is missing, printed twice or not its own set's, and on a charge that has not settled within 1 % over the last 50 ns, and it replaces the report only when every figure was read.
+The rstring bench holds a at 0 V, b at vdd and sub at 0 V. A tap's share is its voltage over the string's, and tap_err_pct is 100 |share / drawn share - 1|, where the drawn share is the tap's segments from a over all segments of the string (for example 1/6 for t1 of rppd_string_c). tap_dev_pct keeps the sign, so a tap that reads low is negative.
+
+The strings are extracted with wire resistance (parasitics "rc"), so the links and the contacts count. On these netlists every tap was within 0.009% of its share at every corner, against the 0.5% limit (`signoff run signoff/primitives.toml --only drc,lvs,pex,spec` and `signoff sim signoff/primitives.toml rstring --corner CORNER`, at commit b66f4b6).
+
+| Corner | Worst tap_err_pct a | b | c | total_kohm a | b | c |
+|---|---|---|---|---|---|---|
+| tt | 0.0073% | 0.0042% | 0.0080% | 17.469 | 10.562 | 15.724 |
+| ss_hot | 0.0066% | 0.0038% | 0.0072% | 19.240 | 11.703 | 17.456 |
+| ss_cold | 0.0067% | 0.0039% | 0.0073% | 18.985 | 11.497 | 17.123 |
+| ff_cold | 0.0081% | 0.0047% | 0.0089% | 15.766 | 9.461 | 14.051 |
+| ff_hot | 0.0079% | 0.0046% | 0.0087% | 15.954 | 9.625 | 14.320 |
+
+The worst tap is always t1, whose share is the smallest. Its error in rppd_string_a is about 0.2 Ohm of the 17 kOhm string, which is the size of the difference between the contact resistance that the extraction gives an end (15.00 Ohm) and a joint (15.21 Ohm). A link is a Metal1 strip 0.26 um wide between contacts 0.98 um (set a) to 2.48 um (set c) apart, so at Magic's 0.11 Ohm a square it adds 0.4 to 1.0 Ohm, under 0.05% of a segment, and half of it falls on each side of the tap.
+
+tests/rstring_bench.test runs the deck at tt on the generator's own netlists. By hand, the kit's model gives a segment 260 Ohm a square over a width of w + 0.012 um (0.006 um in the rppd subcircuit and again as xw in its r3_cmc model), plus 35 Ohm um over w at each head. That is 2171, 2639 and 2620 Ohm for sets a, b and c, and total_kohm must be within 1% of the segments times this (17.370, 10.557 and 15.717 kOhm). The same test draws the second segment of every string 2% longer, which makes t1 read low and every later tap high (-0.23% and +0.70% at t1 and t2 of set a), and then 2% shorter, which turns the signs. Each signed error must be within 2% of the hand value, and tap_err_pct must be its absolute value. On equal segments the model's bias dependence leaves about 2e-4%. The test also checks that the deck's taps and drawn shares are those of the parameter sets. On the extracted strings total_kohm was 0.6% (a), 0.05% (b) and 0.04% (c) above the hand figure at tt, since the extracted contacts, less the model's own allowance for them, add about 12 Ohm to each segment of set a.
 
 ## Tools
 
