@@ -9,6 +9,7 @@ TCLSH ?= tclsh
 BUILD := build/primitives
 SETS := a b c
 FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair npn_pair switch
+FAMILIES += cmim_array
 CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
 RINGS := $(filter %ring_a %ring_b %ring_c,$(CELLS))
 LIBRARY := $(wildcard primitives/lib/*.tcl primitives/lib/*.py) primitives/build.tcl
@@ -43,6 +44,8 @@ ringnet: primitives
 # every cell of every family with devices, all verdicts printed before the status; a family
 # without its ring list fails here rather than going unchecked
 RING_FAMILIES := $(filter-out sub_ring nwell_ring,$(FAMILIES))
+# no diffusion to guard
+RING_FAMILIES := $(filter-out cmim_array,$(RING_FAMILIES))
 ringcheck: primitives
 	@status=0; \
 	for family in $(RING_FAMILIES); do \

@@ -26,6 +26,9 @@
 #     MOS devices from M lines; as X calls they never match;
 #   - kit npn13G2 devices written as subcircuit calls become Q elements
 #     ("QXQ1 c b e sub npn13G2 Nx=4"), for the same reason;
+#   - kit cap_cmim written as subcircuit calls become C elements
+#     ("CXC1 t1 b1 cap_cmim w=5u l=5u"), and those with both plates on one
+#     net are dropped, since the deck drops them from the layout as well;
 #   - MOS devices whose four terminals are one net (shorted dummies) are
 #     dropped: the deck's netlist simplification drops them on the layout
 #     side but keeps them on the schematic side, so they would never match.
@@ -126,7 +129,7 @@ proc klvs::convert_netlist {text} {
         }
     }
     set out {}
-    set nx 0; set nq 0; set ndummy 0; set ninc 0; set ndollar 0
+    set nx 0; set nq 0; set nc 0; set ncapdummy 0; set ndummy 0; set ninc 0; set ndollar 0
     foreach line $lines {
         set t [string trim $line]
         if {$t eq "" || [string index $t 0] eq "*"} {
@@ -174,11 +177,24 @@ proc klvs::convert_netlist {text} {
                 incr nq
                 continue
             }
+            # and MIM capacitors from C lines, dropping shorted ones as it does in the layout
+            if {[string equal -nocase $model cap_cmim] && [llength $nets] == 2 && $first eq "X"} {
+                if {[lindex $nets 0] eq [lindex $nets 1]} {
+                    lappend out "* klvs: dropped shorted dummy: $t"
+                    incr ncapdummy
+                    continue
+                }
+                lappend out "C$t"
+                incr nc
+                continue
+            }
         }
         lappend out $line
     }
     if {$nx}      { lappend notes "$nx X-called MOS made M elements" }
     if {$nq}      { lappend notes "$nq X-called npn13G2 made Q elements" }
+    if {$nc}      { lappend notes "$nc X-called cap_cmim made C elements" }
+    if {$ncapdummy} { lappend notes "$ncapdummy shorted dummy cap_cmim dropped" }
     if {$ndummy}  { lappend notes "$ndummy shorted dummy MOS dropped" }
     if {$ninc}    { lappend notes "$ninc .include/.lib lines dropped" }
     if {$ndollar} { lappend notes "$ndollar inline \$ comments removed" }

@@ -20,6 +20,7 @@ set checks {
     cc_pair check_pair
     npn_pair check_npn_pair
     switch check_switch
+    cmim_array check_cmim
 }
 if {![dict exists $checks $family]} {
     quit_with "unknown family $family"
@@ -78,7 +79,7 @@ puts $channel [list set folder $run]
 puts $channel [list set device_gds $device_gds]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror ring pair npn switch} {
+    foreach library {params draw netlist mirror ring pair npn switch cmim} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

@@ -28,6 +28,7 @@ proc deck::run {root deck netlists} {
     set lines [split [read $channel] \n]
     close $channel
     set head [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".param vdd=1.2" ".temp 27"]
+    lappend head ".lib cornerCAP.lib cap_typ"
     foreach file [{*}$netlists $dir] {
         lappend head ".include $file"
     }

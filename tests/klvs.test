@@ -215,5 +215,18 @@ test klvs-3.2 {X-called kit npn13G2 of four nets become Q, other calls stay} -bo
     list [regexp -all -inline -line {^[^*].*$} $out] $notes
 } -result {{{.subckt p ca ba ea sub} {QXQA1 ca ba ea sub npn13G2 Nx=4 le=0.9u we=0.07u} {QXQB1 ca ba ea sub npn13g2v Nx=1} {XQC1 ca ba ea npn13G2} {XQD1 ca ba ea sub npn13G2x Nx=1} .ends} {{2 X-called npn13G2 made Q elements}}}
 
+test klvs-3.3 {X-called cap_cmim of two nets become C, shorted dummies dropped, other calls stay} -body {
+    set in [join {
+        {.subckt m t1 b1 dum}
+        {XC1 t1 b1 cap_cmim w=5u l=5u}
+        {XD1 dum dum cap_cmim w=5u l=5u}
+        {XC2 t1 b1 dum cap_cmim w=5u l=5u}
+        {XC3 t1 b1 cap_rfcmim w=7u l=7u}
+        {.ends}
+    } \n]
+    lassign [klvs::convert_netlist $in] out notes
+    list [regexp -all -inline -line {^[^*].*$} $out] $notes
+} -result {{{.subckt m t1 b1 dum} {CXC1 t1 b1 cap_cmim w=5u l=5u} {XC2 t1 b1 dum cap_cmim w=5u l=5u} {XC3 t1 b1 cap_rfcmim w=7u l=7u} .ends} {{1 X-called cap_cmim made C elements} {1 shorted dummy cap_cmim dropped}}}
+
 file delete -force $::klvs_test::tmp
 cleanupTests

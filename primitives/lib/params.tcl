@@ -219,3 +219,43 @@ proc params::check_switch {set} {
     whole $set fingers 1
     return $set
 }
+
+proc params::check_cmim {set} {
+    check_kit $set
+    check_known $set {kit w l rows columns groups}
+    foreach key {w l} {
+        set value [number $set $key 2.0]
+        if {$value > 30.0} {
+            fail "parameter $key = $value is over the kit's maximum 30.0"
+        }
+        # Magic's generator centres the capacitor on its half width, which must stay on the grid
+        set steps [expr {$value / 0.01}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            fail "parameter $key = $value is off the 0.01 um grid"
+        }
+    }
+    set rows [whole $set rows 1]
+    set columns [whole $set columns 1]
+    set units [expr {($rows + 2) * ($columns + 2)}]
+    if {$units > 64} {
+        fail "$rows rows by $columns columns make $units units with the dummies, over 64"
+    }
+    if {![dict exists $set groups]} {
+        fail "parameter groups missing"
+    }
+    set groups [dict get $set groups]
+    if {[catch {llength $groups} count] || $count == 0} {
+        fail "parameter groups must list the units of each group"
+    }
+    set sum 0
+    foreach units $groups {
+        if {![string is integer -strict $units] || $units < 1} {
+            fail "parameter groups must hold whole numbers of at least 1, not $units"
+        }
+        incr sum $units
+    }
+    if {$sum != $rows * $columns} {
+        fail "parameter groups add up to $sum units, but the grid holds [expr {$rows * $columns}]"
+    }
+    return $set
+}
