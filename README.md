@@ -2,7 +2,7 @@
 
 PAMPA is the charge-sensitive front end of a timing channel for a space-borne LGAD tracker, on the open IHP SG13G2 kit. The input device is an npn13G2. Its feedback combines cap_cmim and lv PMOS capacitors whose floating wells switch in as the output swings, so that 45 fC to 16 pC fit in one range. A reset path, an RC-CR shaper with shaping times of 10, 15, 25 and 45 ns, and a beta-multiplier bias with start-up and power-down complete the channel. Every cell of the channel is drawn by our own Magic generators in primitives/, and no kit macro or standard cell is used.
 
-Release 1 is the primitive library. Seven families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring), the common-centroid pair, the npn13G2 pair, the switch family and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so 21 cells are built today.
+Release 1 is the primitive library. Eight families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring), the common-centroid pair, the npn13G2 pair, the switch family, the cap_cmim array and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so 24 cells are built today.
 
 ## Getting started
 
@@ -32,6 +32,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | n-well ring | nwell_ring_a, _b, _c | ring | the same |
 | npn13G2 pair | npn_pair_a, _b, _c | ca, ba, ea, cb, bb, eb, sub | emitters of each device (nx), arrangement of the devices in the row, collector current of each emitter |
 | switch | switch_a, _b, _c | by kind, in the table below | kind (nmos, tgate, inverter), W of each nmos and pmos finger, L, fingers of each device |
+| cap_cmim array | cmim_array_a, _b, _c | t1, b1, t2, b2, ... and dum | unit w and l, active rows and columns, units of each group |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
@@ -72,6 +73,26 @@ Each strip has the set's number of fingers. The even contact columns (the outer 
 
 We took a for a reset or tie switch on nodes near ground, where an nmos alone conducts, b for the reset and tap gates near mid-supply with the pmos twice as wide to make up for its lower mobility, and c as the small inverter that gives the complement of RST or POR to a gate's pmos.
 
+A cap_cmim array (cmim_array) is a grid of unit capacitors, rows by columns active units with one ring of dummy units of the same size on the same pitch all round. Every unit is drawn by Magic's generator (sg13g2::cap_cmim_draw) as a single device and flattened into the cell. The generator's guard option stays off, because with a guard ring the unit becomes a cap_rfcmim. The bottom plate is Metal5 and the top plate is TopMetal1 over the Vmim contacts. The active units are split into groups, and each group has its own top and bottom ports. The netlist gives every unit as a cap_cmim with its top plate first, the dummies included.
+
+The groups are interleaved so that their centroids sit at the centre. The active positions are taken in pairs that are mirror images through the centre of the grid, and a group takes whole pairs, so a linear gradient cancels in every group. A group with an odd count either takes the centre of an odd grid (the smallest such group does) or shares the innermost pair with another odd group, and these two then sit half a pair's length either side of the centre. The other pairs are handed out from the inside outwards, each to the group with the largest share still to place. A tie goes to the group with fewer units next to the pair, which makes set a a checkerboard.
+
+Each active unit brings both plates out at its lower edge. A TopMetal1 tab in the middle of the edge goes down through TopVia1 onto a Metal5 island and on through Via4, and a Metal5 tab at the lower left corner carries the bottom plate through Via4. Magic's rules keep Via4 at least 0.81 um from the capacitor and TopVia1 at least 1.12 um from the Vmim contacts, which sets the length of both tabs. Metal4 stubs take the plates down into a channel under the row, where each group in the row has one Metal3 track for its top plate and one for its bottom plate. The top tracks come first, then a free track, then the bottom tracks, so a group's two plates never run side by side. The tracks end on vertical Metal4 buses right of the array, one for each net, and the ports are labelled on the buses. Each dummy has its top plate tied to its own bottom plate, the dummies are joined round the ring on Metal5, and dum is labelled on the lower left dummy. The channels set the vertical pitch, and the gap above the last active row is kept as wide so that the top row of dummies sees the same pitch.
+
+| Port | Layer | Function |
+|---|---|---|
+| tN | Metal4 | top plates of group N (the cap_cmim's first terminal) |
+| bN | Metal4 | bottom plates of group N |
+| dum | Metal5 | both plates of every dummy |
+
+| Set | Unit | Active grid | Groups | Units with dummies | Role |
+|---|---|---|---|---|---|
+| a | 6 x 6 um | 4 x 4 | 8 and 8, checkerboard | 36 | shaper Cf and the Cfb trim |
+| b | 10 x 10 um | 3 x 3 | 1 in the centre and 8 | 25 | a 1:8 ratio |
+| c | 7 x 7 um | 2 x 4 | 1, 2, 4 and 1 | 24 | binary trim |
+
+The generator refuses a unit under 2 um or over 30 um in w or l (the range of Magic's generator), a size off the 0.01 um grid (the generator centres the device on its half width), an empty row or column, a grid of more than 64 units with the dummies (to keep extraction short), and groups that are not whole numbers or do not add up to rows times columns. Set a has 6 um units rather than 5 um, for the reason given under Benches.
+
 ## Checks of our own
 
 | Check | Command | Decides on |
@@ -81,7 +102,7 @@ We took a for a reset or tie switch on nodes near ground, where an nmos alone co
 | Ring check | `make ringcheck` | each ring listed in primitives/FAMILY.rings encloses its devices, on the built .mag |
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed' |
 
-`tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines and bipolar devices only from Q lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
+`tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, bipolar devices only from Q lines and MIM capacitors only from C lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements and X calls of cap_cmim become C elements). Transistors whose four terminals are one net and capacitors with both plates on one net are dropped, since the deck drops them from the layout side as well. Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
 
 The ring families hold no device, and both signoff's LVS and the kit's deck refuse such a cell. checks/ringnet.tcl stands in for them, and their rows in signoff/pending say so.
 
@@ -92,6 +113,8 @@ A guard ring that is opened or missing passes DRC and LVS, so we check the rings
 `tclsh checks/ringcheck.tcl MAG RINGS SET` reads a flat .mag and checks each listed ring on its own. The tap rectangles of the ring's kind are grouped into connected pieces, and the ring is the largest piece whose bounding box holds one of its devices and no other device. A piece around foreign devices belongs to another ring, so an inner ring can't hide behind the outer one. The ring's rectangles are the walls, the grid is made of their own edges and the devices' edges, and a flood starts just outside. The check prints one line a ring, `closed`, `ring open` when the flood reaches a listed device, or `ring missing` when no piece qualifies, and exits 1 unless every ring is closed. A ring therefore passes only when one connected piece of its taps encloses every listed device and its bounding box holds no other device. Only a piece that holds a tap contact counts. The kit's npn13G2 carries an uncontacted p+ ring of its own, which would otherwise pass for a guard ring around a lone device. Magic writes the npn13G2's emitter and base as triangles as well as rectangles. A triangle on a device layer counts as its whole bounding box, and one on a tap layer is never a wall, so neither can make a ring look closed. A file that can't be read, a subcell, a set with no ring line, or a ring whose devices are absent fails as well.
 
 The faults ring_open and ring_missing in signoff/primitives.toml are patches in tests/faults. The first opens a 0.4 um gap in the substrate ring of nmos_mirror_a, the second draws the pmos mirrors without their n-well ring, and signoff expects `make ringcheck` to fail and print "ring open" or "ring missing" on the patched copy.
+
+The cap_cmim arrays hold no diffusion and have no ring, so the Makefile leaves them out of the ring check.
 
 Devices are picked by layer alone, which serves a primitive with one ring. The channel, with several rings around devices of one kind, will need a way to name devices by place as well.
 
@@ -105,6 +128,7 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | pair_mc | benches/pair_mc.sp | signed offset_mv_CELL of each pair under mismatch, and offset_mv of cc_pair_a as the row's figure |
 | npnpair | benches/npnpair.sp | dvbe_mv of each npn pair, both sides diode-connected at the set's current per emitter |
 | switch | benches/switch.sp | on-resistance of switch_a and switch_b, pull-down and pull-up resistance and threshold of switch_c, and the probe's operating point (no row yet) |
+| cmim | benches/cmim.sp | cap_err_pct of each group of each cap_cmim array against its unit count times one isolated unit, and each group's and unit's capacitance in pF |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -123,6 +147,23 @@ On the extracted pairs dvbe_mv was under 1e-8 mV at every corner (`signoff run s
 At mid-supply both devices are close to threshold, so the switch resistances grow steeply at the slow corners. At ss_cold the transmission gate reads about 24 times its tt value, which is the case that the tap gates of the shaper must be sized for.
 
 The report holds the nmos switch at tt against 1/(mu Cox W/L (VGS - VT)), with W/L from set a. mu Cox and VT come from the operating point of a probe in the same deck, one bare finger of set a at the same bias. mu Cox is its linear-region gm divided by VDS and by W/L, and VT is the model's threshold. At tt the switch is only about 0.1 V above threshold, so the square law is a rough guide here. The script fails when the bench and the hand figure are more than a factor of 1.5 apart either way, which a missing finger, a halved W or a wrong gate bias would exceed. On the rc-extracted switch_a the bench read 1.12 times the hand figure. tests/switch_bench.test runs the deck on resistor stand-ins whose figures are known by hand (1 and 2 kOhm switches, an inverter with 1200 and 857 Ohm and a 0.65 V threshold), repeats the hand comparison on the generator's own netlists, and checks that the probe has set a's W and L.
+
+The cmim bench gives each group its own instance of its array, with 1 V of AC on the group's top plate and the bottom plate's current read in a 0 V source at 1 MHz. Every top plate sits at vdd and every other bottom plate and dum at ground. The capacitance is the imaginary part of that current over 2 pi f, and cap_err_pct is 100 |C_group / (n C_unit) - 1|, where n is the group's unit count and C_unit is a kit cap_cmim of the set's w and l in the same deck, at the same corner. tests/cmim_bench.test ties the deck's unit sizes, instances and unit counts to the parameter sets. It holds the isolated units against the kit model by hand, C = 1.5 fF/um2 w l + 40 aF/um 2 (w + l) (the area term of cap_typ and the sidewall term of cmim_core), which is 54.96 fF for the 6 um unit, and it runs the deck on stand-ins with a unit too many or too few, which must read 12.5% (9 units against 8), 100% (2 against 1) and 25% (3 against 4).
+
+On the rc-extracted arrays the bench gave these figures (`make test` at commit 1ddd241, stage signoff, spec/values.csv).
+
+| Group | Units | C at tt | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| a, t1 b1 | 8 | 0.4458 pF | 1.40% | 1.27% | 1.27% | 1.55% | 1.55% |
+| a, t2 b2 | 8 | 0.4455 pF | 1.31% | 1.20% | 1.20% | 1.46% | 1.46% |
+| b, t1 b1 | 1 | 0.1526 pF | 0.64% | 0.58% | 0.59% | 0.71% | 0.71% |
+| b, t2 b2 | 8 | 1.2254 pF | 1.04% | 0.95% | 0.95% | 1.15% | 1.15% |
+| c, t1 b1 | 1 | 0.0754 pF | 0.99% | 0.91% | 0.91% | 1.10% | 1.10% |
+| c, t2 b2 | 2 | 0.1507 pF | 1.01% | 0.92% | 0.92% | 1.12% | 1.12% |
+| c, t3 b3 | 4 | 0.3017 pF | 1.08% | 0.98% | 0.98% | 1.20% | 1.20% |
+| c, t4 b4 | 1 | 0.0753 pF | 0.97% | 0.88% | 0.88% | 1.07% | 1.07% |
+
+Every group reads high. The extracted netlist holds about 0.7 to 1.6 fF a unit between a group's plates beyond the model's own area and sidewall terms, most of it fringe from each top plate to its own bottom plate's margin and to the bottom plates of neighbouring units of the same group. It weighs most on the smallest unit, and most at ff, where the capacitor's area term is 10% lower. The worst figure is 1.55% (a, t1 b1, ff_cold) against the 2% limit. With 5 um units set a read 1.98% at ff_cold (`signoff sim` of the cmim bench at ff_cold, on a scratch configuration holding only the three arrays, at commit 1ddd241 with set a and the deck's unit_a both changed to 5 um), which left too little margin, so set a was given 6 um units. signoff notes that the deck holds kit devices that are in no layout, which are the three isolated units.
 
 ## Tools
 
