@@ -51,7 +51,7 @@ proc cmim::arrangement {rows columns groups} {
         dict set left [incr count] $size
     }
 
-    # odd groups: the smallest takes the centre, the others share pairs two by two
+    # The smallest odd group takes the centre, and the other odd groups share pairs two by two.
     if {$centre ne "" && [llength $odd]} {
         set group [lindex $odd 0 1]
         lset assigned $centre $group
@@ -67,8 +67,8 @@ proc cmim::arrangement {rows columns groups} {
         dict incr left [lindex $second 1] -1
     }
 
-    # whole pairs, inner first, to the group with the largest share still to place; a tie goes
-    # to the group with fewer units already beside the pair, which interleaves the groups
+    # Whole pairs go, inner first, to the group with the largest share still to place. A tie goes
+    # to the group with fewer units already beside the pair, which interleaves the groups.
     set needed [dict map {group units} $left {expr {$units / 2}}]
     foreach pair $pairs {
         set best ""
@@ -125,7 +125,7 @@ proc cmim::geometry {parameters} {
     set columns [dict get $parameters columns]
     set assigned [arrangement $rows $columns $groups]
 
-    # tracks of a row: its tops, a free slot, then its bottoms
+    # tracks of a row, tops and bottoms with a free slot between
     set slots 0
     set tracks {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -241,7 +241,7 @@ proc cmim::draw {cell parameters} {
         }
     }
 
-    # buses right of the array: tops, a free slot, bottoms
+    # buses right of the array, in the same order
     set nets {}
     for {set group 1} {$group <= [llength $groups]} {incr group} {
         lappend nets t$group
