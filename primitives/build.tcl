@@ -22,6 +22,7 @@ set checks {
     switch check_switch
     moscap_array check_moscap
     rppd_string check_rstring
+    cmim_array check_cmim
 }
 if {![dict exists $checks $family]} {
     quit_with "unknown family $family"
@@ -80,7 +81,7 @@ puts $channel [list set folder $run]
 puts $channel [list set device_gds $device_gds]
 puts $channel {
 set status [catch {
-    foreach library {params draw netlist mirror ring pair npn switch moscap rstring} {
+    foreach library {params draw netlist mirror ring pair npn switch moscap rstring cmim} {
         source [file join $root primitives lib $library.tcl]
     }
     source [file join $root primitives $family.tcl]

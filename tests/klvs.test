@@ -229,5 +229,18 @@ test klvs-3.3 {X-called kit poly resistors of three nets become R, dummies dropp
     list [regexp -all -inline -line {^[^*].*$} $out] $notes
 } -result {{{.subckt s a t1 b sub} {RXR1 a t1 sub rppd w=0.5u l=4u} {RXR2 t1 b sub rppd w=0.5u l=4u} {XR3 a b rppd w=0.5u l=4u} {XR4 a b sub rppdx w=0.5u l=4u} .ends} {{2 X-called poly resistors made R elements} {1 shorted dummies dropped}}}
 
+test klvs-3.4 {X-called cap_cmim of two nets become C, shorted dummies dropped, other calls stay} -body {
+    set in [join {
+        {.subckt m t1 b1 dum}
+        {XC1 t1 b1 cap_cmim w=5u l=5u}
+        {XD1 dum dum cap_cmim w=5u l=5u}
+        {XC2 t1 b1 dum cap_cmim w=5u l=5u}
+        {XC3 t1 b1 cap_rfcmim w=7u l=7u}
+        {.ends}
+    } \n]
+    lassign [klvs::convert_netlist $in] out notes
+    list [regexp -all -inline -line {^[^*].*$} $out] $notes
+} -result {{{.subckt m t1 b1 dum} {CXC1 t1 b1 cap_cmim w=5u l=5u} {XC2 t1 b1 dum cap_cmim w=5u l=5u} {XC3 t1 b1 cap_rfcmim w=7u l=7u} .ends} {{1 X-called cap_cmim made C elements} {1 shorted dummy cap_cmim dropped}}}
+
 file delete -force $::klvs_test::tmp
 cleanupTests

@@ -2,7 +2,7 @@
 
 PAMPA is the charge-sensitive front end of a timing channel for a space-borne LGAD tracker, on the open IHP SG13G2 kit. The input device is an npn13G2. Its feedback combines cap_cmim and lv PMOS capacitors whose floating wells switch in as the output swings, so that 45 fC to 16 pC fit in one range. A reset path, an RC-CR shaper with shaping times of 10, 15, 25 and 45 ns, and a beta-multiplier bias with start-up and power-down complete the channel. Every cell of the channel is drawn by our own Magic generators in primitives/, and no kit macro or standard cell is used.
 
-Release 1 is the primitive library. Seven families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring), the common-centroid pair, the npn13G2 pair, the switch family and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so 21 cells are built today.
+Release 1 is the primitive library. All ten families are built: nmos and pmos current mirrors (interdigitated, with dummies at both ends, in a substrate or n-well ring), the common-centroid pair, the npn13G2 pair, the switch family, the cap_cmim array, the tapped rppd string, the MOS-capacitor array and the two ring families on their own. Each family has three parameter sets in primitives/FAMILY.sets, so 30 cells are built.
 
 ## Getting started
 
@@ -34,6 +34,7 @@ The locked files under signoff/ are copies of the project's lock and are never e
 | switch | switch_a, _b, _c | by kind, in the table below | kind (nmos, tgate, inverter), W of each nmos and pmos finger, L, fingers of each device |
 | MOS-capacitor array | moscap_array_a, _b, _c | g, c, w | W and L of each unit, number of units |
 | rppd string | rppd_string_a, _b, _c | a, t1 to tn, b, sub | segment width and length, segments, taps |
+| cap_cmim array | cmim_array_a, _b, _c | t1, b1, t2, b2, ... and dum | unit w and l, active rows and columns, units of each group |
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
@@ -107,6 +108,26 @@ Magic writes a resistor's body on PolyRes alone and writes no EXTBlock (111/0). 
 
 A set is refused when w is under the kit's 0.5 um or over its 1000 um, l is under 0.5 um, either is off the 5 nm grid, the string has no segment, or a tap is not a joint of the string (1 to segments minus 1) or does not come after the tap before it.
 
+A cap_cmim array (cmim_array) is a grid of unit capacitors, rows by columns active units with one ring of dummy units of the same size on the same pitch all round. Every unit is drawn by Magic's generator (sg13g2::cap_cmim_draw) as a single device and flattened into the cell. The generator's guard option stays off, because with a guard ring the unit becomes a cap_rfcmim. The bottom plate is Metal5 and the top plate is TopMetal1 over the Vmim contacts. The active units are split into groups, and each group has its own top and bottom ports. The netlist gives every unit as a cap_cmim with its top plate first, the dummies included.
+
+The groups are interleaved so that their centroids sit at the centre. The active positions are taken in pairs that are mirror images through the centre of the grid, and a group takes whole pairs, so a linear gradient cancels in every group. A group with an odd count either takes the centre of an odd grid (the smallest such group does) or shares the innermost pair with another odd group, and these two then sit half a pair's length either side of the centre. The other pairs are handed out from the inside outwards, each to the group with the largest share still to place. A tie goes to the group with fewer units next to the pair, which makes set a a checkerboard.
+
+Each active unit brings both plates out at its lower edge. A TopMetal1 tab in the middle of the edge goes down through TopVia1 onto a Metal5 island and on through Via4, and a Metal5 tab at the lower left corner carries the bottom plate through Via4. Magic's rules keep Via4 at least 0.81 um from the capacitor and TopVia1 at least 1.12 um from the Vmim contacts, which sets the length of both tabs. Metal4 stubs take the plates down into a channel under the row, where each group in the row has one Metal3 track for its top plate and one for its bottom plate. The top tracks come first, then a free track, then the bottom tracks, so a group's two plates never run side by side. The tracks end on vertical Metal4 buses right of the array, one for each net, and the ports are labelled on the buses. Each dummy has its top plate tied to its own bottom plate, the dummies are joined round the ring on Metal5, and dum is labelled on the lower left dummy. The channels set the vertical pitch, and the gap above the last active row is kept as wide so that the top row of dummies sees the same pitch.
+
+| Port | Layer | Function |
+|---|---|---|
+| tN | Metal4 | top plates of group N (the cap_cmim's first terminal) |
+| bN | Metal4 | bottom plates of group N |
+| dum | Metal5 | both plates of every dummy |
+
+| Set | Unit | Active grid | Groups | Units with dummies | Role |
+|---|---|---|---|---|---|
+| a | 6 x 6 um | 4 x 4 | 8 and 8, checkerboard | 36 | shaper Cf and the Cfb trim |
+| b | 10 x 10 um | 3 x 3 | 1 in the centre and 8 | 25 | a 1:8 ratio |
+| c | 7 x 7 um | 2 x 4 | 1, 2, 4 and 1 | 24 | binary trim |
+
+The generator refuses a unit under 2 um or over 30 um in w or l (the range of Magic's generator), a size off the 0.01 um grid (the generator centres the device on its half width), an empty row or column, a grid of more than 64 units with the dummies (to keep extraction short), and groups that are not whole numbers or do not add up to rows times columns. Set a has 6 um units rather than 5 um, for the reason given under Benches.
+
 ## Checks of our own
 
 | Check | Command | Decides on |
@@ -116,11 +137,11 @@ A set is refused when w is under the kit's 0.5 um or over its 1000 um, l is unde
 | Ring check | `make ringcheck` | each ring listed in primitives/FAMILY.rings encloses its devices, on the built .mag |
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed' |
 
-`tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines and bipolar devices only from Q lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements, and transistors whose four terminals are one net are dropped, since the deck drops them from the layout side as well). Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
-
-A ring cell's netlist holds the kit's tie device, a ptap1 for the substrate ring and an ntap1 for the n-well ring, with the tap's area and perimeter (for sub_ring_a, a 0.6 um ring around 5 by 5 um, A = 6.2 x 6.2 - 25 = 13.44 um2 and P = 44.8 um). The kit's deck makes that device only where the TEXT layer (63/0) carries "sub!" over Substrate or "well" over the n-well. Magic never writes that layer, so `build.tcl` has KLayout add the label at the port's corner of the ring (primitives/lib/tielabel.py). With it the kit's deck matches all six rings and checks their tap's size. signoff's LVS takes the tie as a wire and refuses a cell whose schematic then holds no device, so checks/ringnet.tcl stands in for it, and the two 'tool:' rows in signoff/pending say so.
+`tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, bipolar devices only from Q lines and MIM capacitors only from C lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements and X calls of cap_cmim become C elements). Transistors whose four terminals are one net and capacitors with both plates on one net are dropped, since the deck drops them from the layout side as well. Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
 
 The kit's poly resistors (rppd, rsil, rhigh) are likewise built from R lines only, so X calls of them with three nets become R elements in the copy, and a resistor whose three terminals are one net (a dummy segment of an rppd string) is dropped.
+
+A ring cell's netlist holds the kit's tie device, a ptap1 for the substrate ring and an ntap1 for the n-well ring, with the tap's area and perimeter (for sub_ring_a, a 0.6 um ring around 5 by 5 um, A = 6.2 x 6.2 - 25 = 13.44 um2 and P = 44.8 um). The kit's deck makes that device only where the TEXT layer (63/0) carries "sub!" over Substrate or "well" over the n-well. Magic never writes that layer, so `build.tcl` has KLayout add the label at the port's corner of the ring (primitives/lib/tielabel.py). With it the kit's deck matches all six rings and checks their tap's size. signoff's LVS takes the tie as a wire and refuses a cell whose schematic then holds no device, so checks/ringnet.tcl stands in for it, and the two 'tool:' rows in signoff/pending say so.
 
 ### Ring check
 
@@ -129,6 +150,8 @@ A guard ring that is opened or missing passes DRC and LVS, so we check the rings
 `tclsh checks/ringcheck.tcl MAG RINGS SET` reads a flat .mag and checks each listed ring on its own. The tap rectangles of the ring's kind are grouped into connected pieces, and the ring is the largest piece whose bounding box holds one of its devices and no other device. A piece around foreign devices belongs to another ring, so an inner ring can't hide behind the outer one. The ring's rectangles are the walls, the grid is made of their own edges and the devices' edges, and a flood starts just outside. The check prints one line a ring, `closed`, `ring open` when the flood reaches a listed device, or `ring missing` when no piece qualifies, and exits 1 unless every ring is closed. A ring therefore passes only when one connected piece of its taps encloses every listed device and its bounding box holds no other device. Only a piece that holds a tap contact counts. The kit's npn13G2 carries an uncontacted p+ ring of its own, which would otherwise pass for a guard ring around a lone device. Magic writes the npn13G2's emitter and base as triangles as well as rectangles. A triangle on a device layer counts as its whole bounding box, and one on a tap layer is never a wall, so neither can make a ring look closed. A file that can't be read, a subcell, a set with no ring line, or a ring whose devices are absent fails as well.
 
 The faults ring_open and ring_missing in signoff/primitives.toml are patches in tests/faults. The first opens a 0.4 um gap in the substrate ring of nmos_mirror_a, the second draws the pmos mirrors without their n-well ring, and signoff expects `make ringcheck` to fail and print "ring open" or "ring missing" on the patched copy.
+
+The cap_cmim arrays hold no diffusion and have no ring, so the Makefile leaves them out of the ring check.
 
 Devices are picked by layer alone, which serves a primitive with one ring. The channel, with several rings around devices of one kind, will need a way to name devices by place as well.
 
@@ -145,6 +168,8 @@ Devices are picked by layer alone, which serves a primitive with one ring. The c
 | moscap | benches/moscap.sp | on_off_ratio and gate_well_ff_per_um2 of each array, and the capacitances and thresholds that they come from |
 
 | rstring | benches/rstring.sp | tap_err_pct of every tap of every rppd string, the same error with its sign (tap_dev_pct), and total_kohm of each string (no row) |
+
+| cmim | benches/cmim.sp | cap_err_pct of each group of each cap_cmim array against its unit count times one isolated unit, and each group's and unit's capacitance in pF |
 
 Each reference runs at about 0.2 V of overdrive at tt. The design currents are written in the parameter sets and again in the decks, and tests/mirror_bench.test fails when the two differ. The benches run on netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"). The same test redoes the ratio arithmetic from the printed currents and checks it against a hand calculation.
 
@@ -184,6 +209,23 @@ The strings are extracted with wire resistance (parasitics "rc"), so the links a
 The worst tap is always t1, whose share is the smallest. Its error in rppd_string_a is about 0.2 Ohm of the 17 kOhm string, which is the size of the difference between the contact resistance that the extraction gives an end (15.00 Ohm) and a joint (15.21 Ohm). A link is a Metal1 strip 0.26 um wide between contacts 0.98 um (set a) to 2.48 um (set c) apart, so at Magic's 0.11 Ohm a square it adds 0.4 to 1.0 Ohm, under 0.05% of a segment, and half of it falls on each side of the tap.
 
 tests/rstring_bench.test runs the deck at tt on the generator's own netlists. By hand, the kit's model gives a segment 260 Ohm a square over a width of w + 0.012 um (0.006 um in the rppd subcircuit and again as xw in its r3_cmc model), plus 35 Ohm um over w at each head. That is 2171, 2639 and 2620 Ohm for sets a, b and c, and total_kohm must be within 1% of the segments times this (17.370, 10.557 and 15.717 kOhm). The same test draws the second segment of every string 2% longer, which makes t1 read low and every later tap high (-0.23% and +0.70% at t1 and t2 of set a), and then 2% shorter, which turns the signs. Each signed error must be within 2% of the hand value, and tap_err_pct must be its absolute value. On equal segments the model's bias dependence leaves about 2e-4%. The test also checks that the deck's taps and drawn shares are those of the parameter sets. On the extracted strings total_kohm was 0.6% (a), 0.05% (b) and 0.04% (c) above the hand figure at tt, since the extracted contacts, less the model's own allowance for them, add about 12 Ohm to each segment of set a.
+
+The cmim bench gives each group its own instance of its array, with 1 V of AC on the group's top plate and the bottom plate's current read in a 0 V source at 1 MHz. Every top plate sits at vdd and every other bottom plate and dum at ground. The capacitance is the imaginary part of that current over 2 pi f, and cap_err_pct is 100 |C_group / (n C_unit) - 1|, where n is the group's unit count and C_unit is a kit cap_cmim of the set's w and l in the same deck, at the same corner. tests/cmim_bench.test ties the deck's unit sizes, instances and unit counts to the parameter sets. It holds the isolated units against the kit model by hand, C = 1.5 fF/um2 w l + 40 aF/um 2 (w + l) (the area term of cap_typ and the sidewall term of cmim_core), which is 54.96 fF for the 6 um unit, and it runs the deck on stand-ins with a unit too many or too few, which must read 12.5% (9 units against 8), 100% (2 against 1) and 25% (3 against 4).
+
+On the rc-extracted arrays the bench gave these figures (`make test` at commit 1ddd241, stage signoff, spec/values.csv).
+
+| Group | Units | C at tt | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| a, t1 b1 | 8 | 0.4458 pF | 1.40% | 1.27% | 1.27% | 1.55% | 1.55% |
+| a, t2 b2 | 8 | 0.4455 pF | 1.31% | 1.20% | 1.20% | 1.46% | 1.46% |
+| b, t1 b1 | 1 | 0.1526 pF | 0.64% | 0.58% | 0.59% | 0.71% | 0.71% |
+| b, t2 b2 | 8 | 1.2254 pF | 1.04% | 0.95% | 0.95% | 1.15% | 1.15% |
+| c, t1 b1 | 1 | 0.0754 pF | 0.99% | 0.91% | 0.91% | 1.10% | 1.10% |
+| c, t2 b2 | 2 | 0.1507 pF | 1.01% | 0.92% | 0.92% | 1.12% | 1.12% |
+| c, t3 b3 | 4 | 0.3017 pF | 1.08% | 0.98% | 0.98% | 1.20% | 1.20% |
+| c, t4 b4 | 1 | 0.0753 pF | 0.97% | 0.88% | 0.88% | 1.07% | 1.07% |
+
+Every group reads high. The extracted netlist holds about 0.7 to 1.6 fF a unit between a group's plates beyond the model's own area and sidewall terms, most of it fringe from each top plate to its own bottom plate's margin and to the bottom plates of neighbouring units of the same group. It weighs most on the smallest unit, and most at ff, where the capacitor's area term is 10% lower. The worst figure is 1.55% (a, t1 b1, ff_cold) against the 2% limit. With 5 um units set a read 1.98% at ff_cold (`signoff sim` of the cmim bench at ff_cold, on a scratch configuration holding only the three arrays, at commit 1ddd241 with set a and the deck's unit_a both changed to 5 um), which left too little margin, so set a was given 6 um units. signoff notes that the deck holds kit devices that are in no layout, which are the three isolated units.
 
 ## Tools
 
