@@ -10,7 +10,7 @@ BUILD := build/primitives
 SETS := a b c
 FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair npn_pair switch moscap_array rppd_string cmim_array
 CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
-RINGS := $(filter %ring_a %ring_b %ring_c,$(CELLS))
+RINGS := $(foreach family,sub_ring nwell_ring,$(foreach set,$(SETS),$(family)_$(set)))
 LIBRARY := $(wildcard primitives/lib/*.tcl primitives/lib/*.py) primitives/build.tcl
 
 .PHONY: all primitives unit klvs ringnet ringcheck signoff test clean
