@@ -172,6 +172,22 @@ test rstring-equal "equal segments give tap errors under 1e-3 %" -body {
     list [llength $values] [expr {[tcl::mathfunc::max {*}$values] < 1e-3}]
 } -result {12 1}
 
+# The first versions of the two cases above fail and stay in as listed misses (tests/misses)
+test rstring-hand-total-width "total_kohm against a hand segment of width w + 0.006 um, within 1%" -body {
+    set expected {}
+    dict for {name parameters} $sets {
+        set w [dict get $parameters w]
+        set l [dict get $parameters l]
+        lappend expected [expr {[dict get $parameters segments] * ($sheet * $l / ($w + $offset) + 2 * $head / $w) / 1000}]
+    }
+    near [figures [deck::run $root benches/rstring.sp [list generated 2 1.0]] total_kohm] $expected 0.01
+} -result ok
+
+test rstring-equal-strict "equal segments give tap errors under 1e-6 %" -body {
+    set values [figures [deck::run $root benches/rstring.sp [list generated 2 1.0]] tap_err_pct]
+    list [llength $values] [expr {[tcl::mathfunc::max {*}$values] < 1e-6}]
+} -result {12 1}
+
 # The second segment 2% longer: taps before it read low and taps after it high
 foreach {label factor} {longer 1.02 shorter 0.98} {
     test rstring-$label "a second segment 2% $label gives the hand tap errors, with their sign" -body {
