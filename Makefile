@@ -102,3 +102,11 @@ moscap-report: $(SETS:%=$(BUILD)/moscap_array_%.gds)
 	$(TCLSH) benches/moscap_report.tcl doc/moscap_report.md primitives/moscap_array.sets build/moscap_report \
 	    "sources at commit $$(git describe --always --dirty)" \
 	    $(foreach corner,$(MOSCAP_CORNERS),$(corner) build/moscap_report/$(corner).log)
+
+# corner crossings that CI does not run, for doc/crossings.md: sf and fs, and the passives and the
+# HBT against the transistors
+CROSSING_CORNERS := sf_hot,sf_cold,fs_hot,fs_cold,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
+CROSSING_BENCHES := mirror pair npnpair switch cmim rstring moscap
+.PHONY: crossings
+crossings: primitives
+	signoff sim study/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
