@@ -26,9 +26,13 @@ is named in its place.
        float at signal speed. A 4 pF load budget on the CSA output, Cd
        included. Q2 adds its gm at the output. No common-emitter second stage,
        since it would make the loop non-inverting.
-     - Not built yet: rise_time at the five corners, the moscap_gate_well
-       figure of the MOS-capacitor array bench, and the load budget in the
-       sizing report.
+     - For the primitives, the moscap_gate_well stretch figure of the
+       MOS-capacitor bench, 2.18 to 2.46 fF/um2 over the three arrays and
+       the five corners (MOS-capacitor array report, ``make moscap-report`` at commit
+       0c9eb1e), a little above the 2 fF/um2 of the plan. The deck is held
+       against a depletion figure by hand in tests/moscap_bench.test. Still
+       open for the channel: rise_time at the five corners and the load
+       budget in the sizing report.
    * - 2
      - The knees tracked VBE while the PMOS threshold moves by about 0.15 V.
        At ff, 85 C, 1.08 V the units are partly inverted at rest, and the
@@ -65,7 +69,15 @@ is named in its place.
      - Our own rerun of the 1 to 16 pC points with the array units at
        rfmode 1, set against sign-off's figures; 30 mV of extra rail margin;
        short units where the sensitivity allows.
-     - Not built yet: the non-quasi-static rerun and its tcltest cases.
+     - For the primitives, the gate step of one W 20 um, L 10 um unit with
+       the plain model and with rfmode 1 at tt and ss_hot, in the
+       MOS-capacitor array report (``make moscap-report`` at commit 0c9eb1e), and
+       tests/moscap_report.test for its arithmetic. At 1 V of overdrive the
+       plain model reaches 90% of the channel charge in 0.93 ns and rfmode 1
+       in 6.6 ns (tt) and 7.2 ns (ss_hot). At 0.2 V of overdrive rfmode 1
+       takes 19.9 ns (tt). The review's 40 ns was not rerun in its own
+       setting. Still open for the channel: the non-quasi-static rerun of the
+       1 to 16 pC points and its 30 mV of extra rail margin.
    * - 6
      - A 100 ns supply ramp with EN high and RST low leaves IN near 0.3 V,
        charged only by the base-current feed and the saturated servo (well

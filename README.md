@@ -234,7 +234,7 @@ Every group reads high. The extracted netlist holds about 0.7 to 1.6 fF a unit b
 | Tool | Where it comes from on this machine |
 |---|---|
 | signoff | /usr/local/bin, installed with the machine |
-| Magic 8.3, Netgen 1.5, KLayout 0.30, ngspice 45, xschem | /usr/local/bin, installed with the machine; the build runs KLayout for the npn13G2 PCell |
+| Magic 8.3, Netgen 1.5, KLayout 0.30, ngspice 45, xschem | /usr/local/bin, installed with the machine; the build runs KLayout for the npn13G2 PCell, the rings' tie labels and the rppd strings' EXTBlock |
 | IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2 (PDK_ROOT is /opt/pdk) |
 | Python with the klayout module | $PYTHON_EXE (/opt/eda/bin/python3), for the kit's run_lvs.py |
 | tclsh 8.6 with tcllib, make, rsync | Debian packages tcl, tcllib, make and rsync, installed by .ci/run |
