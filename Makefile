@@ -73,35 +73,29 @@ test: primitives
 clean:
 	rm -rf build
 
-# switch figures at the five corners, one after another because signoff empties one run folder a bench
-SWITCH_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-SWITCH_RUN := build/signoff/primitives.sim.switch/spec/switch
-.PHONY: switch-report
-switch-report: $(SETS:%=$(BUILD)/switch_%.gds)
-	rm -rf build/switch_report
-	mkdir -p build/switch_report
-	for corner in $(SWITCH_CORNERS); do \
-	    signoff sim signoff/primitives.toml switch --corner $$corner > build/switch_report/$$corner.out || exit 1; \
-	    cp $(SWITCH_RUN)/$$corner/run.log build/switch_report/$$corner.log || exit 1; \
-	done
-	$(TCLSH) benches/switch_report.tcl doc/switch_report.md primitives/switch.sets \
-	    "sources at commit $$(git describe --always --dirty)" \
-	    $(foreach corner,$(SWITCH_CORNERS),$(corner) build/switch_report/$(corner).log)
+# a bench's logs at the five corners, one after another because signoff empties one run folder a bench
+REPORT_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+define corner_logs
+rm -rf build/$(1)_report
+mkdir -p build/$(1)_report
+for corner in $(REPORT_CORNERS); do \
+    signoff sim signoff/primitives.toml $(1) --corner $$corner > build/$(1)_report/$$corner.out || exit 1; \
+    cp build/signoff/primitives.sim.$(1)/spec/$(1)/$$corner/run.log build/$(1)_report/$$corner.log || exit 1; \
+done
+endef
+REPORT_LOGS = $(foreach corner,$(REPORT_CORNERS),$(corner) build/$(1)_report/$(corner).log)
 
-# MOS-capacitor figures at the five corners and the gate step with both models at tt and ss_hot
-MOSCAP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-MOSCAP_RUN := build/signoff/primitives.sim.moscap/spec/moscap
-.PHONY: moscap-report
+.PHONY: switch-report moscap-report
+switch-report: $(SETS:%=$(BUILD)/switch_%.gds)
+	$(call corner_logs,switch)
+	$(TCLSH) benches/switch_report.tcl doc/switch_report.md primitives/switch.sets \
+	    "sources at commit $$(git describe --always --dirty)" $(call REPORT_LOGS,switch)
+
+# the gate step with both models at tt and ss_hot runs inside the report script
 moscap-report: $(SETS:%=$(BUILD)/moscap_array_%.gds)
-	rm -rf build/moscap_report
-	mkdir -p build/moscap_report
-	for corner in $(MOSCAP_CORNERS); do \
-	    signoff sim signoff/primitives.toml moscap --corner $$corner > build/moscap_report/$$corner.out || exit 1; \
-	    cp $(MOSCAP_RUN)/$$corner/run.log build/moscap_report/$$corner.log || exit 1; \
-	done
+	$(call corner_logs,moscap)
 	$(TCLSH) benches/moscap_report.tcl doc/moscap_report.md primitives/moscap_array.sets build/moscap_report \
-	    "sources at commit $$(git describe --always --dirty)" \
-	    $(foreach corner,$(MOSCAP_CORNERS),$(corner) build/moscap_report/$(corner).log)
+	    "sources at commit $$(git describe --always --dirty)" $(call REPORT_LOGS,moscap)
 
 # corner crossings that CI does not run, for doc/crossings.md: sf and fs, and the passives and the
 # HBT against the transistors

@@ -1,5 +1,7 @@
 # MOS-capacitor report: tclsh benches/moscap_report.tcl REPORT SETS RUNDIR RUN CORNER LOG ?CORNER LOG ...?
 
+source [file join [file dirname [file normalize [info script]]] reports.tcl]
+
 namespace eval moscap_report {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -489,12 +491,7 @@ proc moscap_report::main {arguments} {
         dict set small $model [summary [charge [read_wave $wave]]]
     }
     set text [join [report $run $corners $parameters $steps $voltages $small] \n]\n
-
-    # the report is replaced only once it is complete
-    set channel [open $path.new w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.new $path
+    reports::replace $path $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

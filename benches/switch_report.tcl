@@ -1,5 +1,7 @@
 # Switch report from the bench logs: tclsh benches/switch_report.tcl REPORT SETS RUN CORNER LOG ?CORNER LOG ...?
 
+source [file join [file dirname [file normalize [info script]]] reports.tcl]
+
 namespace eval switch_report {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # name to what it is and its unit
@@ -173,12 +175,7 @@ proc switch_report::main {arguments} {
         dict set corners $corner [read_log $log]
     }
     set text [report $run $corners $parameters]
-
-    # the report is replaced only once it is complete
-    set channel [open $path.new w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.new $path
+    reports::replace $path $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
