@@ -196,6 +196,8 @@ The moscap bench holds the channel (c) and the well (w) of each array at vdd and
 tests/moscap_bench.test checks the deck three ways. Stand-ins with 100 fF from g to c and 7 fF from g to w must read back as drawn, which catches c and w swapped. The generator's netlists at tt are also held against hand figures from the kit's model card. The on-state capacitance is compared with Cox W L times the units (Cox is 17.5 fF/um2 from the 1.97 nm oxide). The model stays below that because of the inversion layer's depth and poly depletion, so the test asks for 0.55 to 1.0 of it. The off-state capacitance is compared with the two overlaps of each unit (0.44 fF/um of width each) within 0.75 to 1.5, and the gate-to-well figure with depletion under the p+ gate at zero bias (2.06 fF/um2) within 0.75 to 1.33. The bench read 0.68 to 0.69, 1.09 to 1.10 and 1.05 to 1.11 of these (`tclsh tests/moscap_bench.test` at commit 7a12feb). The figures of the extracted arrays at the five corners are in the MOS-capacitor report.
 
 `make moscap-report` runs the moscap bench with `signoff sim` at the five corners, then a gate step of one W 20 um, L 10 um unit (benches/moscap_nqs.sp) with the kit's plain model and with rfmode=1 at tt and ss_hot, each ngspice run in its own folder on one thread, and benches/moscap_report.tcl writes the MOS-capacitor report from the results. The step takes the gate from zero gate-source voltage to 1 V of overdrive in 1 ns, and once more to 0.2 V at tt. The channel charge is the integral of the current into the source of c, less the final state's gate leakage (about 24 nA for the unit at tt, which would otherwise grow the charge without end). The deck integrates with gear, because the ideal gate drive makes the trapezoidal rule ring in that current. The script fails on a missing, empty or garbled log or waveform, on a figure that is missing, printed twice or not its own set's, and on a charge that has not settled within 1 % over the last 50 ns, and it replaces the report only when every figure was read.
+
+tests/moscap_nqs.test holds the step against a hand figure. At tt the 10 um unit's channel at 1 V of overdrive measures 6.58 kOhm from source to drain and 2.38 pF from the gate (tests/cases/moscap_channel_rc.sp). As a uniform RC line charged from both ends it reaches 90% of its charge in 2.09 RC / pi^2 = 3.3 ns, or 3.8 ns from the start of the 1 ns gate ramp. rfmode=1 takes 6.6 ns, 1.7 times that, since the channel only forms as the gate moves, and the test asks for 1 to 2 times the hand figure. The plain model takes 0.93 ns, and the test asks for under half.
 The rstring bench holds a at 0 V, b at vdd and sub at 0 V. A tap's share is its voltage over the string's, and tap_err_pct is 100 |share / drawn share - 1|, where the drawn share is the tap's segments from a over all segments of the string (for example 1/6 for t1 of rppd_string_c). tap_dev_pct keeps the sign, so a tap that reads low is negative.
 
 The strings are extracted with wire resistance (parasitics "rc"), so the links and the contacts count. On these netlists every tap was within 0.009% of its share at every corner, against the 0.5% limit (`signoff run signoff/primitives.toml --only drc,lvs,pex,spec` and `signoff sim signoff/primitives.toml rstring --corner CORNER`, at commit b66f4b6).
