@@ -21,6 +21,10 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 
 The locked files under signoff/ are copies of the project's lock and are never edited. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project root, and `signoff lock` compares them.
 
+### Release 1
+
+All 30 primitive cells are built. In signoff they pass drc and pex, every binding primitive row is met at the five corners, and both ring faults are caught. The kit's KLayout LVS matches all 30, and the ring check closes every listed ring. Release 1 is still not cut. `signoff run signoff/primitives.toml --release` at commit 69184de ended in SIGNOFF FAIL, with lvs at 24 of 30: the six ring cells are refused because their schematic holds no device, signoff taking the rings' ptap1 and ntap1 ties as wires. Those six stand under the two 'tool:' rows of signoff/pending, with checks/ringnet.tcl and the kit's KLayout LVS in their place, and a release needs the list free of them.
+
 ## Primitive cells
 
 | Family | Cells | Ports | Parameters |
