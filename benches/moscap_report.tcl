@@ -30,14 +30,8 @@ proc moscap_report::fail {message} {
 }
 
 proc moscap_report::slurp {path what} {
-    if {![file readable $path]} {
-        fail "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        fail "$path is empty"
+    if {[catch {reports::read_text $path $what} text]} {
+        fail $text
     }
     return $text
 }

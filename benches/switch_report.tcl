@@ -29,14 +29,8 @@ proc switch_report::fail {message} {
 proc switch_report::read_log {path} {
     variable figures
     variable number
-    if {![file readable $path]} {
-        fail "no log at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        fail "$path is empty"
+    if {[catch {reports::read_text $path log} text]} {
+        fail $text
     }
 
     set values [dict create]
