@@ -7,8 +7,10 @@ set passed 0
 set failed 0
 set missed {}
 set broken {}
+set ran {}
 foreach file [lsort [glob -directory $here *.test]] {
     set name [file tail $file]
+    lappend ran $name
     puts "== $name"
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     puts $output
@@ -38,6 +40,10 @@ foreach file [lsort [glob -directory $here *.test]] {
         lappend broken $name
         incr failed
     }
+}
+foreach orphan [misses::orphans $listed $ran] {
+    puts "listed miss $orphan names a file that did not run"
+    incr failed
 }
 if {[llength $broken]} {
     puts "broken test files: [join $broken]"

@@ -56,3 +56,15 @@ proc misses::judge {listed file failed} {
     }
     return [list $misses $unlisted $passing]
 }
+
+# listed entries whose file never ran, which no run could judge
+proc misses::orphans {listed ran} {
+    set orphans {}
+    foreach entry $listed {
+        lassign $entry file test
+        if {$file ni $ran} {
+            lappend orphans "$file $test"
+        }
+    }
+    return $orphans
+}

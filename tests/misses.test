@@ -19,6 +19,10 @@ test misses-other-file "entries of another file are not judged" -body {
     misses::judge $listed c.test {c-one}
 } -result {{} c-one {}}
 
+test misses-orphans "an entry of a file that did not run is named" -body {
+    misses::orphans $listed {a.test c.test}
+} -result {{b.test b-one}}
+
 test misses-list "the committed list reads" -body {
     llength [misses::read_list [file join $root tests misses]]
 } -match regexp -result {^[0-9]+$}
