@@ -40,11 +40,11 @@ klvs: $(CELLS:%=build/klvs/%/verdict)
 ringnet: primitives
 	$(TCLSH) checks/ringnet.tcl $(BUILD) build/ringnet $(RINGS)
 
-# every cell of every family with devices, all verdicts printed before the status; a family
-# without its ring list fails here rather than going unchecked
-RING_FAMILIES := $(filter-out sub_ring nwell_ring,$(FAMILIES))
+# every cell of every family with taps, all verdicts printed before the status; a family without
+# its ring list fails here rather than going unchecked. The stand-alone rings are checked around
+# their own inner area.
 # no diffusion to guard
-RING_FAMILIES := $(filter-out cmim_array,$(RING_FAMILIES))
+RING_FAMILIES := $(filter-out cmim_array,$(FAMILIES))
 ringcheck: primitives
 	@status=0; \
 	for family in $(RING_FAMILIES); do \

@@ -11,6 +11,9 @@ namespace eval ringcheck {
     }
     # ihp-sg13g2 draws at 0.01 um a unit, halved by each magscale 1 2
     variable micron 0.01
+    # a contact area narrower than one cut gets no cut; Magic cuts the strip at a 0.34 um pitch
+    variable cut 0.16
+    variable pitch 0.34
 }
 
 proc ringcheck::fail {message} {
@@ -93,7 +96,8 @@ proc ringcheck::read_mag {path} {
     return [list $layers $scale $triangles]
 }
 
-# Ring list lines: SET RING TAPS DEVICE_LAYER ...
+# Ring list lines: SET RING TAPS DEVICE_LAYER ..., or SET RING TAPS hole for a ring that encloses
+# only its own inner area
 proc ringcheck::read_rings {path set} {
     variable taps
     variable devices
@@ -117,6 +121,9 @@ proc ringcheck::read_rings {path set} {
             fail "$path:$number: unknown ring kind $kind (substrate or nwell)"
         }
         set enclosed [lrange $line 3 end]
+        if {$enclosed eq "hole"} {
+            set enclosed {}
+        }
         foreach layer $enclosed {
             if {$layer ni $devices} {
                 fail "$path:$number: $layer is not a device layer"
@@ -198,7 +205,7 @@ proc ringcheck::choose {pieces enclosed others} {
     set best_area -1
     foreach piece $pieces {
         set box [bbox $piece]
-        set holds 0
+        set holds [expr {[llength $enclosed] == 0}]
         foreach rect $enclosed {
             if {[overlap $box $rect]} {
                 set holds 1
@@ -224,12 +231,13 @@ proc ringcheck::choose {pieces enclosed others} {
     return $best
 }
 
-# Flood from outside the ring on a grid of its own edges; the first device reached, or ""
-proc ringcheck::flood {walls enclosed} {
-    lassign [bbox [concat $walls $enclosed]] x1 y1 x2 y2
+# Flood from outside on a grid of the walls' and targets' own edges: the grid, its walls and the
+# cells reached
+proc ringcheck::spread {walls targets} {
+    lassign [bbox [concat $walls $targets]] x1 y1 x2 y2
     set xs [list [expr {$x1 - 1}] [expr {$x2 + 1}]]
     set ys [list [expr {$y1 - 1}] [expr {$y2 + 1}]]
-    foreach rect [concat $walls $enclosed] {
+    foreach rect [concat $walls $targets] {
         lassign $rect rx1 ry1 rx2 ry2
         lappend xs $rx1 $rx2
         lappend ys $ry1 $ry2
@@ -288,8 +296,13 @@ proc ringcheck::flood {walls enclosed} {
             lappend queue $ni $nj
         }
     }
+    return [list $xs $ys $xindex $yindex $wall $seen]
+}
 
-    foreach rect $enclosed {
+# The first target reached from outside, or ""
+proc ringcheck::flood {walls targets} {
+    lassign [spread $walls $targets] xs ys xindex yindex wall seen
+    foreach rect $targets {
         lassign $rect rx1 ry1 rx2 ry2
         for {set i [dict get $xindex $rx1]} {$i < [dict get $xindex $rx2]} {incr i} {
             for {set j [dict get $yindex $ry1]} {$j < [dict get $yindex $ry2]} {incr j} {
@@ -302,10 +315,62 @@ proc ringcheck::flood {walls enclosed} {
     return ""
 }
 
-# One verdict line a ring: closed, ring open or ring missing
+# Cells that the walls close off from outside, as rectangles
+proc ringcheck::holes {walls} {
+    lassign [spread $walls {}] xs ys xindex yindex wall seen
+    set found {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            if {[dict exists $seen $i,$j] || [dict exists $wall $i,$j]} continue
+            lappend found [list [lindex $xs $i] [lindex $ys $j] [lindex $xs $i+1] [lindex $ys $j+1]]
+        }
+    }
+    return $found
+}
+
+# Contact areas joined along whole shared edges, as Magic may store one strip in several rectangles
+proc ringcheck::merge {rects} {
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set count [llength $rects]
+        for {set i 0} {$i < $count && !$merged} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count && !$merged} {incr j} {
+                lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+                lassign [lindex $rects $j] bx1 by1 bx2 by2
+                if {($ax1 == $bx1 && $ax2 == $bx2 && ($ay2 == $by1 || $by2 == $ay1))
+                        || ($ay1 == $by1 && $ay2 == $by2 && ($ax2 == $bx1 || $bx2 == $ax1))} {
+                    set joined [bbox [list [lindex $rects $i] [lindex $rects $j]]]
+                    set rects [lreplace [lreplace $rects $j $j] $i $i $joined]
+                    set merged 1
+                }
+            }
+        }
+    }
+    return $rects
+}
+
+# Contacts that hold a cut, each grown by half the pitch: a stretch of tap without a contact over
+# the pitch leaves a way through them
+proc ringcheck::contact_walls {contacts scale} {
+    variable cut
+    variable pitch
+    set size [expr {$cut / $scale - 1e-6}]
+    set reach [expr {int(floor($pitch / 2.0 / $scale + 1e-6))}]
+    set walls {}
+    foreach rect [merge $contacts] {
+        lassign $rect x1 y1 x2 y2
+        if {$x2 - $x1 < $size || $y2 - $y1 < $size} continue
+        lappend walls [list [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]]
+    }
+    return $walls
+}
+
+# One verdict line a ring: closed, ring open, ring contact gap or ring missing
 proc ringcheck::check {mag rings set} {
     variable taps
     variable devices
+    variable pitch
     lassign [read_mag $mag] layers scale triangles
     set entries [read_rings $rings $set]
     set cell [file rootname [file tail $mag]]
@@ -328,7 +393,14 @@ proc ringcheck::check {mag rings set} {
                 lappend others {*}$shapes
             }
         }
-        if {[llength $enclosed] == 0} {
+        if {[llength $enclosed_layers]} {
+            set what "the [join $enclosed_layers /] devices alone"
+            set noun "a device"
+        } else {
+            set what "its own inner area"
+            set noun "the inner area"
+        }
+        if {[llength $enclosed_layers] && [llength $enclosed] == 0} {
             fail "$cell $ring: no [join $enclosed_layers /] device in the layout to enclose"
         }
         set tap {}
@@ -356,19 +428,41 @@ proc ringcheck::check {mag rings set} {
         }
         set walls [choose $tied $enclosed $others]
         if {[llength $walls] == 0} {
-            lappend verdicts "ringcheck $cell $ring: ring missing (no $kind tap ring around the [join $enclosed_layers /] devices alone)"
+            lappend verdicts "ringcheck $cell $ring: ring missing (no $kind tap ring around $what)"
             continue
+        }
+        if {[llength $enclosed_layers] == 0} {
+            set enclosed [holes $walls]
+            if {[llength $enclosed] == 0} {
+                lappend verdicts "ringcheck $cell $ring: ring open (the tap closes off no inner area)"
+                continue
+            }
         }
         set reached [flood $walls $enclosed]
         if {$reached ne ""} {
-            lassign $reached x1 y1 x2 y2
-            set where [format "%.3f %.3f" [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
-            lappend verdicts "ringcheck $cell $ring: ring open (a device at $where um is reached from outside)"
+            lappend verdicts "ringcheck $cell $ring: ring open ([place $noun $reached $scale] is reached from outside)"
+            continue
+        }
+
+        set cuts {}
+        foreach rect $walls {
+            if {[dict exists $contacts $rect]} {
+                lappend cuts $rect
+            }
+        }
+        set reached [flood [contact_walls $cuts $scale] $enclosed]
+        if {$reached ne ""} {
+            lappend verdicts "ringcheck $cell $ring: ring contact gap (the tap runs over $pitch um without a contact, and [place $noun $reached $scale] is reached past the contacts)"
             continue
         }
         lappend verdicts "ringcheck $cell $ring: closed"
     }
     return $verdicts
+}
+
+proc ringcheck::place {noun rect scale} {
+    lassign $rect x1 y1
+    return [format "%s at %.3f %.3f um" $noun [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the channel was reviewed before any part of it was drawn, and
-each of the ten findings changed the design. The table gives the case that
+twice more as it changed, and each finding changed the design. The table gives the case that
 failed, how much it matters, the change that the design now carries and the test
 or run that must show it. A row says "not built yet" until its test exists and
 is named in its place.
@@ -116,8 +116,17 @@ is named in its place.
        diffusion ring with no contact (the kit's npn13G2 carries one), a tap
        triangle over a gap, and unreadable inputs. The npn13G2 pairs are
        checked on their flattened .mag. The faults ring_open and ring_missing of
-       signoff/primitives.toml are caught in signoff's faults check. Not
-       built yet: ring_open on the channel.
+       signoff/primitives.toml are caught in signoff's faults check. Since
+       the repair of the ring drawing, a ring also fails when its tap runs
+       over the 0.34 um contact pitch without a cut ("ring contact gap"),
+       and the stand-alone rings are checked around their own inner area.
+       tests/ringcheck.test holds a side without cuts, a side with one
+       contact at its corner, a strip 5 nm narrower than a cut, gaps of
+       0.34 and 0.345 um, and strips stored in pieces. tests/sampled.test
+       builds the five sampled rings that the old drawing left with one
+       uncontacted side or a rounded tie area, and holds them to the ring
+       check, the kit's KLayout LVS and signoff's drc. Not built yet:
+       ring_open on the channel.
    * - 9
      - Cutting only the fold source to a tenth (26 uA) puts it below the
        sink. The CSA sits at 0 V, the 10% and 90% measures fail and the run
@@ -224,3 +233,77 @@ to the specification.
      - no row fails, the channel fails with a leaky sensor
      - Push-pull slow path, a weak-inversion PMOS source and NMOS sink.
      - Not built yet: leakage_sensitivity.
+
+Findings since, and of the third review
+---------------------------------------
+
+A scratch core with the replica and a real fold source, and then a review of
+the changed plan, moved the knee distance, the input current, the load budget
+and the servo's start-up. These parts are not built yet, so every row below
+waits for the CSA, shaper and bias issues.
+
+.. list-table:: Findings since the second review
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 19
+     - With V_BL 0.2 V above the replica's 100 nA onset, the units carry
+       weak-inversion charge inside the high-gain range at the hot corners,
+       and 97 fC reads 0.54 to 0.55 mV/fC at ss_hot and ff_hot.
+     - binding: sensitivity
+     - A knee distance of about 0.3 V. V_BL then reaches 0.77 V at ff_hot,
+       so the cascode's headroom at 1.08 V is the next limit.
+     - Not built yet: sensitivity at ss_hot and ff_hot, and the sizing
+       report's sweep of the knee distance.
+   * - 20
+     - The loop formula behind the 4 pF budget takes gm at 27 C and leaves
+       out the fold node. At ss_hot a 45 fC step rose in 10.7 ns with 4 pF
+       on the CSA node and 300 uA in Q1 and Q2.
+     - binding: rise_time
+     - 300 to 450 uA in Q1 and Q2 with a load budget of 2.5 to 3.5 pF, the
+       point chosen in the sizing report with the base-current noise.
+     - Not built yet: rise_time at ss_hot and the sizing report's load
+       budget.
+   * - 21
+     - Rf's noise is kT/C noise on the shaper's Cf referred through
+       C_rest/Cd, independent of the shaping time, 830 to 1016 e- at ss_hot
+       rather than 450 e-.
+     - binding: enc_25ns
+     - G about 1.4 with V_SH near 0.2 V, Cd of 1.5 pF or more inside the
+       load budget, Ci of 15 pF or more, the amplifier held to about 350 e-.
+     - Not built yet: enc_25ns at the five corners, and the noise bench's
+       hand calculation with the Rf and Ri terms in this form.
+   * - 22
+     - The reference follows the rppd corner, so ff_hot carries 1.22 times
+       the ss_hot current, and a channel sized at 0.79 mA at ss_hot draws
+       0.96 to 1.17 mA at ff_hot.
+     - binding: active_current at ff_hot
+     - A weak-inversion beta multiplier (current as T/R), every branch sized
+       at ss_hot to 0.78 mA or less. Bench-driven bias ports follow the same
+       law until the bias exists.
+     - Not built yet: active_current at ff_hot, and the CSA rows at the
+       currents that the bias will give.
+   * - 23
+     - Boosting the fast and slow paths by one factor leaves the loop's slow
+       root at 1/tau_i, so the integrator still settles in tens of
+       microseconds after POR.
+     - binding: enable_settle, ramp_fast, enable_sensitivity,
+       ramp_sensitivity
+     - The integrator gets a start-up transconductance of its own, sized at
+       ff_cold, and the fast path runs at about 100 times its gain during
+       the window.
+     - Not built yet: the start-up run and the enable and ramp benches
+       started from VSS at the five corners.
+   * - 24
+     - The floating wells' junction to substrate is in no simulated netlist,
+       so 0.5 to 0.8 pF of CSA load is invisible to rise_time.
+     - binding: rise_time, rise_time_mc
+     - The load budget counts the junction from the drawn wells, and our own
+       variant of the charge bench adds it as diodes at the well nets.
+     - Not built yet: the rise-time variant with the junction, on the
+       schematic and on the extracted channel.

@@ -33,8 +33,8 @@ foreach {name pattern} {
     l_under        {parameter l = 1.99 is under the kit's minimum 2.0}
     w_over         {parameter w = 30.01 is over the kit's maximum 30.0}
     l_over         {parameter l = 30.01 is over the kit's maximum 30.0}
-    w_off_grid     {parameter w = 5.005 is off the 0.01 um grid}
-    l_off_grid     {parameter l = 7.015 is off the 0.01 um grid}
+    w_off_grid     {parameter w = 5.005 is off the 0.01 um grid of Magic's device generators}
+    l_off_grid     {parameter l = 7.015 is off the 0.01 um grid of Magic's device generators}
     w_text         {parameter w is not a number: five}
     rows_zero      {parameter rows must be a whole number of at least 1, not 0}
     columns_zero   {parameter columns must be a whole number of at least 1, not 0}

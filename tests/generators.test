@@ -25,7 +25,9 @@ foreach {name pattern} {
     device     {unknown device sg13_xx_nmos}
     kit        {unknown kit nokit}
     odd        {fingers must be even}
-    off_grid   {off the 0.005 um grid}
+    off_grid   {parameter w = 2.001 is off the 0.01 um grid of Magic's device generators}
+    w_half     {parameter w = 2.005 is off the 0.01 um grid of Magic's device generators}
+    l_half     {parameter l = 1.005 is off the 0.01 um grid of Magic's device generators}
     w_tracks   {parameter w = 1.05 leaves no room for two drain tracks}
 } {
     test mirror-refuses-$name "nmos mirror refuses $name" -body {
@@ -91,6 +93,46 @@ test mirror-order "reference units are spread among the outputs" -body {
     source [file join $root primitives lib mirror.tcl]
     list [mirror::order 1 4] [mirror::order 2 4] [mirror::order 1 1]
 } -result {{O O R O O} {O R O O R O} {O R}}
+
+# ring drawing: the contact strip on the 5 nm grid and one cut wide for every accepted ring width
+source [file join $root primitives lib draw.tcl]
+source [file join $root primitives lib ring.tcl]
+
+proc steps {value} {
+    return [expr {$value * 200.0}]
+}
+
+test ring-strip-grid "every ring width from 0.3 to 3 um puts a 0.16 um strip on the grid, 0.07 um or more inside the tap" -body {
+    set bad {}
+    for {set step 60} {$step <= 600} {incr step} {
+        set width [expr {$step / 200.0}]
+        lassign [draw::ring_frames 0.005 0 36.665 37.13 $width] outer strip
+        foreach a $outer b $strip sign {1 1 -1 -1} {
+            set inset [expr {$sign * ([steps $b] - [steps $a])}]
+            if {abs($inset - round($inset)) > 1e-6 || round($inset) < 14 || round($inset) + 32 > $step} {
+                lappend bad $width
+            }
+        }
+    }
+    lsort -unique $bad
+} -result {}
+
+test ring-strip-half-step "a ring 1.155 um wide has its strip 0.495 um inside on all four sides" -body {
+    lassign [draw::ring_frames 0 0 36.66 37.13 1.155] outer strip
+    set insets {}
+    foreach a $outer b $strip sign {1 1 -1 -1} {
+        lappend insets [format %.3f [expr {$sign * ($b - $a)}]]
+    }
+    set insets
+} -result {0.495 0.495 0.495 0.495}
+
+test ring-tie-exact "the tie's area and perimeter are written to the last digit" -body {
+    list [ring::tie nwell_ring 23.77 17.04 1.31] [ring::tie sub_ring 28.59 36.12 1.04] [ring::tie sub_ring 5 5 0.6]
+} -result {{R1 ring well ntap1 A=113.7866p P=173.72u} {R1 ring sub ptap1 A=138.9232p P=267.16u} {R1 ring sub ptap1 A=13.44p P=44.8u}}
+
+test ring-tie-small "a small ring off the 0.01 um grid: 1.615 x 1.61 less 1.005 x 1 um" -body {
+    ring::tie sub_ring 1.005 1 0.305
+} -result {R1 ring sub ptap1 A=1.59515p P=10.46u}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -27,8 +27,10 @@ foreach {name pattern} {
     w_under      {parameter w = 0.145 is under the kit's minimum 0.15}
     w_contact    {parameter w = 0.295 leaves no room for a contact on each column \(0.3 um at least\)}
     l_under      {parameter l = 0.125 is under the kit's minimum 0.13}
-    w_off_grid   {parameter w = 4.001 is off the 0.005 um grid}
-    l_off_grid   {parameter l = 1.002 is off the 0.005 um grid}
+    w_off_grid   {parameter w = 4.001 is off the 0.01 um grid of Magic's device generators}
+    l_off_grid   {parameter l = 1.002 is off the 0.01 um grid of Magic's device generators}
+    w_half       {parameter w = 4.005 is off the 0.01 um grid of Magic's device generators}
+    l_half       {parameter l = 4.595 is off the 0.01 um grid of Magic's device generators}
     w_text       {parameter w is not a number: four}
     count_zero   {parameter count must be a whole number of at least 1, not 0}
     count_half   {parameter count must be a whole number of at least 1, not 1.5}

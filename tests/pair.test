@@ -24,8 +24,10 @@ foreach {name pattern} {
     kit          {unknown kit nokit}
     w_under      {parameter w = 0.1 is under the kit's minimum 0.15}
     l_under      {parameter l = 0.12 is under the kit's minimum 0.13}
-    w_off_grid   {parameter w = 2.001 is off the 0.005 um grid}
-    l_off_grid   {parameter l = 0.502 is off the 0.005 um grid}
+    w_off_grid   {parameter w = 2.001 is off the 0.01 um grid of Magic's device generators}
+    l_off_grid   {parameter l = 0.502 is off the 0.01 um grid of Magic's device generators}
+    w_half       {parameter w = 2.895 is off the 0.01 um grid of Magic's device generators}
+    l_half       {parameter l = 0.175 is off the 0.01 um grid of Magic's device generators}
     fingers_six  {parameter fingers must be a multiple of 4, not 6}
     fingers_two  {parameter fingers must be a whole number of at least 4, not 2}
     w_tracks     {parameter w = 1.65 leaves no room for three tracks}

@@ -35,7 +35,7 @@ ringcheck nested_closed input: closed}}
 # a gap of one unit in any side
 foreach side {left right top bottom} {
     test gap-$side "a gap of one unit in the $side side is open" -body {
-        says ring_gap_$side.mag ring.rings {^ringcheck ring_gap_\w+ guard: ring open \(a device at 0.400 0.400 um}
+        says ring_gap_$side.mag ring.rings {^ringcheck ring_gap_\w+ guard: ring open \(a device at 1.600 1.600 um}
     } -result {1 1}
 }
 
@@ -44,7 +44,7 @@ test two-pieces "a ring cut on two sides into two pieces is open" -body {
 } -result {1 1}
 
 test device-outside "a device outside its ring is reached" -body {
-    says ring_outside.mag ring.rings {ring open \(a device at 1.200 0.400 um}
+    says ring_outside.mag ring.rings {ring open \(a device at 4.800 1.600 um}
 } -result {1 1}
 
 test nwell-gap "an n-well ring with a gap is open" -body {
@@ -74,7 +74,7 @@ test missing-contact-apart "a contact off the ring does not tie it" -body {
 
 # triangles
 test triangle-device "a device triangle outside its ring is reached" -body {
-    says ring_triangle_device.mag ring.rings {ring open \(a device at 1.200 0.400 um}
+    says ring_triangle_device.mag ring.rings {ring open \(a device at 4.800 1.600 um}
 } -result {1 1}
 
 test triangle-gap "a tap triangle does not close a gap" -body {
@@ -105,16 +105,62 @@ foreach {mag open} {
     }
 }
 
+# contacts: a stretch of tap over the 0.34 um pitch without a cut
+test contact-closed "a strip of cuts all round passes" -body {
+    ringcheck contact_closed.mag ring.rings
+} -result {0 {ringcheck contact_closed guard: closed}}
+
+foreach {mag what} {
+    contact_side_none   "a side whose only cuts are the corners of the next sides"
+    contact_side_corner "a side with one contact, at its corner"
+    contact_side_narrow "a side whose strip is 5 nm narrower than a cut"
+    contact_gap_past    "a gap of 0.345 um in a side's strip"
+    contact_split_apart "a side whose strip is half a cut wide"
+} {
+    test $mag "$what fails" -body {
+        says $mag.mag ring.rings {^ringcheck \S+ guard: ring contact gap \(the tap runs over 0.34 um without a contact, and a device at 0.750 0.750 um is reached past the contacts\)$}
+    } -result {1 1}
+}
+
+test contact-gap-pitch "a gap of exactly the pitch passes" -body {
+    ringcheck contact_gap_pitch.mag ring.rings
+} -result {0 {ringcheck contact_gap_pitch guard: closed}}
+
+test contact-split "strips stored in pieces narrower than a cut hold cuts once joined" -body {
+    ringcheck contact_split.mag ring.rings
+} -result {0 {ringcheck contact_split guard: closed}}
+
+# a ring alone, checked around its own inner area
+test hole-closed "a stand-alone ring with its strip all round passes" -body {
+    ringcheck hole_closed.mag hole.rings
+} -result {0 {ringcheck hole_closed ring: closed}}
+
+test hole-contact-gap "a stand-alone ring with a side without cuts fails" -body {
+    says hole_contact_gap.mag hole.rings {ring: ring contact gap \(the tap runs over 0.34 um without a contact, and the inner area at 0.000 0.000 um}
+} -result {1 1}
+
+test hole-open "a stand-alone ring with a gap closes off nothing" -body {
+    says hole_open.mag hole.rings {ring: ring open \(the tap closes off no inner area\)}
+} -result {1 1}
+
+test hole-missing "a stand-alone ring without taps is missing" -body {
+    says ring_none.mag hole.rings {ring: ring missing \(no substrate tap ring around its own inner area\)}
+} -result {1 1}
+
+test hole-with-device "hole stands alone in a ring line" -body {
+    says hole_closed.mag bad_hole.rings {FAIL .*bad_hole.rings:2: hole is not a device layer}
+} -result {1 1}
+
 # inputs that can't be read
 foreach {mag pattern} {
-    ring_garbled.mag     {ring_garbled.mag:6: unreadable line: rect 40 40 sixty 60}
+    ring_garbled.mag     {ring_garbled.mag:6: unreadable line: rect 320 320 sixty 480}
     ring_cut.mag         {no << end >> line}
     ring_hierarchy.mag   {a subcell is used}
     ring_nokit.mag       {technology nokit, not ihp-sg13g2}
-    ring_empty_rect.mag  {empty rectangle 60 40 40 60}
-    ring_garbled_triangle.mag {unreadable line: tri 40 40 60 60 up}
-    ring_empty_triangle.mag   {empty triangle 60 40 40 60}
-    ring_bare_triangle.mag    {unreadable line: tri 40 40 60 60}
+    ring_empty_rect.mag  {empty rectangle 480 320 320 480}
+    ring_garbled_triangle.mag {unreadable line: tri 320 320 480 480 up}
+    ring_empty_triangle.mag   {empty triangle 480 320 320 480}
+    ring_bare_triangle.mag    {unreadable line: tri 320 320 480 480}
     no_such.mag          {no layout at}
 } {
     test unreadable-$mag "$mag fails" -body {

@@ -68,8 +68,10 @@ foreach {name pattern} {
     w_under        {parameter w = 0.495 is under the kit's minimum 0.5}
     w_over         {parameter w = 1000.005 is over the kit's maximum 1000}
     l_under        {parameter l = 0.495 is under the kit's minimum 0.5}
-    w_off_grid     {parameter w = 0.502 is off the 0.005 um grid}
-    l_off_grid     {parameter l = 4.001 is off the 0.005 um grid}
+    w_off_grid     {parameter w = 0.502 is off the 0.01 um grid of Magic's device generators}
+    l_off_grid     {parameter l = 4.001 is off the 0.01 um grid of Magic's device generators}
+    w_half         {parameter w = 0.995 is off the 0.01 um grid of Magic's device generators}
+    l_half         {parameter l = 0.545 is off the 0.01 um grid of Magic's device generators}
     w_text         {parameter w is not a number: wide}
     segments_zero  {parameter segments must be a whole number of at least 1, not 0}
     segments_half  {parameter segments must be a whole number of at least 1, not 2.5}

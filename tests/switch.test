@@ -33,8 +33,10 @@ foreach {name pattern} {
     wn_via       {parameter wn = 0.495 leaves no room for a via on the contacts}
     wp_via       {parameter wp = 0.495 leaves no room for a via on the contacts}
     l_under      {parameter l = 0.125 is under the kit's minimum 0.13}
-    wn_off_grid  {parameter wn = 2.001 is off the 0.005 um grid}
-    l_off_grid   {parameter l = 0.132 is off the 0.005 um grid}
+    wn_off_grid  {parameter wn = 2.001 is off the 0.01 um grid of Magic's device generators}
+    l_off_grid   {parameter l = 0.132 is off the 0.01 um grid of Magic's device generators}
+    wp_half      {parameter wp = 2.005 is off the 0.01 um grid of Magic's device generators}
+    l_half       {parameter l = 0.135 is off the 0.01 um grid of Magic's device generators}
     wn_text      {parameter wn is not a number: two}
     fingers_zero {parameter fingers must be a whole number of at least 1, not 0}
     fingers_half {parameter fingers must be a whole number of at least 1, not 1.5}

@@ -25,25 +25,32 @@ proc draw::pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Tap rings: the contact strip runs along the middle of the tap
+# Tap rings: the contact strip runs along the middle of the tap, its inset rounded down to the grid.
+# A half-step inset rounded on each side apart drew one side's strip 5 nm narrower than a cut.
+proc draw::ring_frames {x1 y1 x2 y2 width} {
+    lassign [list [snap $x1] [snap $y1] [snap $x2] [snap $y2] [snap $width]] x1 y1 x2 y2 width
+    set inset [expr {floor(($width - 0.16) * 100.0 + 1e-6) / 200.0}]
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    set strip [list [expr {$x1 - $width + $inset}] [expr {$y1 - $width + $inset}] \
+        [expr {$x2 + $width - $inset}] [expr {$y2 + $width - $inset}]]
+    return [list $outer $strip $width]
+}
 
 proc draw::sub_ring {x1 y1 x2 y2 width} {
-    set inset [expr {($width - 0.16) / 2.0}]
-    frame ptap [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
-    frame ptapc [expr {$x1 - $width + $inset}] [expr {$y1 - $width + $inset}] \
-        [expr {$x2 + $width - $inset}] [expr {$y2 + $width - $inset}] 0.16
-    frame metal1 [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+    lassign [ring_frames $x1 $y1 $x2 $y2 $width] outer strip width
+    frame ptap {*}$outer $width
+    frame ptapc {*}$strip 0.16
+    frame metal1 {*}$outer $width
 }
 
 proc draw::nwell_ring {x1 y1 x2 y2 width} {
-    set inset [expr {($width - 0.16) / 2.0}]
+    lassign [ring_frames $x1 $y1 $x2 $y2 $width] outer strip width
     set well 0.31
-    rect nwell [expr {$x1 - $width - $well}] [expr {$y1 - $width - $well}] \
-        [expr {$x2 + $width + $well}] [expr {$y2 + $width + $well}]
-    frame ntap [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
-    frame ntapc [expr {$x1 - $width + $inset}] [expr {$y1 - $width + $inset}] \
-        [expr {$x2 + $width - $inset}] [expr {$y2 + $width - $inset}] 0.16
-    frame metal1 [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+    lassign $outer left bottom right top
+    rect nwell [expr {$left - $well}] [expr {$bottom - $well}] [expr {$right + $well}] [expr {$top + $well}]
+    frame ntap {*}$outer $width
+    frame ntapc {*}$strip 0.16
+    frame metal1 {*}$outer $width
 }
 
 # Ring around a device area, an n-well under it for p devices

@@ -5,7 +5,10 @@ namespace eval params {
     variable devices {sg13_lv_nmos sg13_lv_pmos}
     variable lmin 0.13
     variable wmin 0.15
+    # rings are drawn by our own code on the kit's 5 nm grid; Magic's device generators centre each
+    # device on its half width, so a W or L between 0.01 um steps comes out 5 nm larger
     variable grid 0.005
+    variable device_grid 0.01
 }
 
 proc params::fail {message} {
@@ -62,11 +65,22 @@ proc params::positive {set key} {
     }
 }
 
+proc params::off_step {value step} {
+    set steps [expr {$value / $step}]
+    return [expr {abs($steps - round($steps)) > 1e-6}]
+}
+
 proc params::on_grid {key value} {
     variable grid
-    set steps [expr {$value / $grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        fail "parameter $key = $value is off the ${grid} um grid"
+    if {[off_step $value $grid]} {
+        fail "parameter $key = $value is off the $grid um grid"
+    }
+}
+
+proc params::on_device_grid {key value} {
+    variable device_grid
+    if {[off_step $value $device_grid]} {
+        fail "parameter $key = $value is off the $device_grid um grid of Magic's device generators"
     }
 }
 
@@ -131,8 +145,8 @@ proc params::check_mirror {set device} {
     if {$w < 1.1} {
         fail "parameter w = $w leaves no room for two drain tracks (1.1 um at least)"
     }
-    on_grid w $w
-    on_grid l $l
+    on_device_grid w $w
+    on_device_grid l $l
     set fingers [whole $set fingers 2]
     if {$fingers % 2} {
         fail "parameter fingers must be even, not $fingers"
@@ -157,8 +171,8 @@ proc params::check_pair {set} {
     }
     set w [number $set w $wmin]
     set l [number $set l $lmin]
-    on_grid w $w
-    on_grid l $l
+    on_device_grid w $w
+    on_device_grid l $l
     if {$w < 1.7} {
         fail "parameter w = $w leaves no room for three tracks (1.7 um at least)"
     }
@@ -210,12 +224,12 @@ proc params::check_switch {set} {
     }
     foreach key $widths {
         set w [number $set $key $wmin]
-        on_grid $key $w
         if {$w < 0.5} {
             fail "parameter $key = $w leaves no room for a via on the contacts (0.5 um at least)"
         }
+        on_device_grid $key $w
     }
-    on_grid l [number $set l $lmin]
+    on_device_grid l [number $set l $lmin]
     whole $set fingers 1
     return $set
 }
@@ -225,14 +239,14 @@ proc params::check_moscap {set} {
     variable wmin
     check_kit $set
     check_known $set {kit w l count}
-    foreach {key minimum} [list w $wmin l $lmin] {
-        on_grid $key [number $set $key $minimum]
-    }
+    set w [number $set w $wmin]
+    set l [number $set l $lmin]
     # Magic's generator widens a narrower strip at the contacts, and the routing expects a straight one
-    set w [dict get $set w]
     if {$w < 0.3} {
         fail "parameter w = $w leaves no room for a contact on each column (0.3 um at least)"
     }
+    on_device_grid w $w
+    on_device_grid l $l
     whole $set count 1
     return $set
 }
@@ -244,8 +258,8 @@ proc params::check_rstring {set} {
     if {$w > 1000} {
         fail "parameter w = $w is over the kit's maximum 1000"
     }
-    on_grid w $w
-    on_grid l [number $set l 0.5]
+    on_device_grid w $w
+    on_device_grid l [number $set l 0.5]
     set segments [whole $set segments 1]
     if {![dict exists $set taps]} {
         fail "parameter taps missing"
@@ -274,11 +288,7 @@ proc params::check_cmim {set} {
         if {$value > 30.0} {
             fail "parameter $key = $value is over the kit's maximum 30.0"
         }
-        # Magic's generator centres the capacitor on its half width, which must stay on the grid
-        set steps [expr {$value / 0.01}]
-        if {abs($steps - round($steps)) > 1e-6} {
-            fail "parameter $key = $value is off the 0.01 um grid"
-        }
+        on_device_grid $key $value
     }
     set rows [whole $set rows 1]
     set columns [whole $set columns 1]

@@ -2,16 +2,19 @@ magic
 tech ihp-sg13g2
 timestamp 1797968892
 << nmos >>
-rect 20 20 40 40
+rect 80 80 160 160
 << nemitter >>
-rect 130 130 150 150
+rect 520 520 600 600
 << ptapdiff >>
-rect 0 0 200 10
-rect 0 190 200 200
-rect 0 10 10 190
-rect 190 10 200 190
+rect 0 0 800 40
+rect 0 760 800 800
+rect 0 40 40 760
+rect 760 40 800 760
 << ptapdiffcont >>
-rect 2 3 8 7
+rect 12 12 788 28
+rect 12 772 788 788
+rect 12 28 28 772
+rect 772 28 788 772
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

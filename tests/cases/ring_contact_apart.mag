@@ -2,17 +2,17 @@ magic
 tech ihp-sg13g2
 timestamp 1797968892
 << nmos >>
-rect 40 40 60 60
+rect 160 160 240 240
 << ndiff >>
-rect 30 40 40 60
-rect 60 40 70 60
+rect 120 160 160 240
+rect 240 160 280 240
 << ptapdiff >>
-rect 0 0 100 10
-rect 0 90 100 100
-rect 0 10 10 90
-rect 90 10 100 90
+rect 0 0 400 40
+rect 0 360 400 400
+rect 0 40 40 360
+rect 360 40 400 360
 << ptapdiffcont >>
-rect 150 150 156 156
+rect 600 600 624 624
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

@@ -2,15 +2,18 @@ magic
 tech ihp-sg13g2
 timestamp 1797968892
 << nmos >>
-rect 40 40 60 60
-rect 120 40 130 60
+rect 160 160 240 240
+rect 480 160 520 240
 << ptapdiff >>
-rect 0 0 100 10
-rect 0 90 100 100
-rect 0 10 10 90
-rect 90 10 100 90
+rect 0 0 400 40
+rect 0 360 400 400
+rect 0 40 40 360
+rect 360 40 400 360
 << ptapdiffcont >>
-rect 2 3 8 7
+rect 12 12 388 28
+rect 12 372 388 388
+rect 12 28 28 372
+rect 372 28 388 372
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

@@ -2,19 +2,24 @@ magic
 tech ihp-sg13g2
 timestamp 1797968892
 << nmos >>
-rect 40 40 60 60
+rect 160 160 240 240
 << ndiff >>
-rect 30 40 40 60
-rect 60 40 70 60
+rect 120 160 160 240
+rect 240 160 280 240
 << ptapdiff >>
-rect 0 0 100 10
-rect 0 10 10 50
-rect 0 51 10 90
-rect 0 90 100 100
-rect 90 10 100 50
-rect 90 51 100 90
+rect 0 0 400 40
+rect 0 40 40 200
+rect 0 204 40 360
+rect 0 360 400 400
+rect 360 40 400 200
+rect 360 204 400 360
 << ptapdiffcont >>
-rect 2 3 8 7
+rect 12 12 388 28
+rect 12 204 28 372
+rect 12 28 28 200
+rect 12 372 388 388
+rect 372 204 388 372
+rect 372 28 388 200
 << labels >>
 rlabel metal1 0 0 10 10 0 VSS
 port 1 nsew

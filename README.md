@@ -42,6 +42,15 @@ All 30 primitive cells are built. In signoff they pass drc and pex, every bindin
 
 `tclsh primitives/build.tcl FAMILY SET FOLDER` draws one cell in Magic and writes CELL.mag, CELL.gds and CELL.spice, the last written from the parameters and never extracted. A parameter set outside the kit's ranges (W or L under the minimum, a ratio of 0, an unknown device, a kit other than ihp-sg13g2) is refused with a message and nothing is written. A cell with Magic DRC errors is not written either.
 
+Each size parameter has its own grid, and a value off it is refused with a message that names the grid.
+
+| Parameters | Grid | Why |
+|---|---|---|
+| W and L of mirrors, pairs, switches (wn, wp, l), MOS-capacitor arrays, rppd strings and cap_cmim units | 0.01 um | Magic's sg13g2 generators centre each device on its half width, so a size between two 0.01 um steps comes out 5 nm larger |
+| width, height and ring of the two ring families | 0.005 um | the ring is drawn by our own code, with its contact strip's inset rounded down to the 5 nm grid |
+
+A sampled W of 5.495 um, for example, is refused, and 5.49 um is drawn. The contact strip of a ring is 0.16 um wide on every side for every accepted ring width. A ring 1.155 um wide has its strip 0.495 um inside the outer edge and 0.5 um inside the inner one. Earlier the half-step inset was rounded on each side apart, and one side's strip came out 5 nm narrower than a cut, so that side had no contact except at its corners. tests/sampled.test builds eleven sets that were drawn at random inside the old ranges (tests/cases/sampled.sets): the six size cases are refused with the grid message, their neighbours on the 0.01 um grid are drawn and pass signoff's drc and lvs, and the five rings are drawn, pass the ring check and the kit's KLayout LVS, and pass the kit's DRC in signoff.
+
 A mirror is one diffusion strip drawn by Magic's sg13g2 device generator as a single multi-finger device, so the reference and output units (two fingers each, sharing a drain) share their source columns. The reference units are spread evenly among the outputs. A one-finger dummy from the same generator overlaps each end column, and its gate is contacted from below onto the rail. The generated devices are flattened into the cell, and our own routing takes the reference drains and the output drains onto two Metal2 tracks and ties the reference track to the gate row. The two tracks need a finger at least 1.1 um wide.
 
 A pair (cc_pair) is built from units of two fingers that share a drain, placed in ABBA groups (A B B A for four fingers on each side, A B B A A B B A for eight), so both sides have their centroid in the middle of the row. Each unit is generated as a separate device, and neighbouring units overlap in their source columns, so the row is still one diffusion strip. A units have their gate contacts above the strip and B units below it, and each side's gate bars are joined by a separate Metal1 row. Three Metal2 tracks run along the row: the A drains near the top edge of the diffusion, the B drains near the bottom edge and the common source in the middle. All drain, gate and source ports are labelled in the middle of the row, where the two halves of the source track meet. The end dummies are off: each has its gate and outer column tied to the ring, and the column it shares with the row sits on the common source. The three tracks need a finger at least 1.7 um wide. The nmos set (a) sits in a substrate ring and the pmos sets (b, c) in an n-well with an n-well ring, and body is that ring.
@@ -110,7 +119,7 @@ Magic writes a resistor's body on PolyRes alone and writes no EXTBlock (111/0). 
 | b | 1 um | 10 um | 4 | 1 to 3 | 2.639 kOhm | bias divider |
 | c | 2 um | 20 um | 6 | 1 and 3 | 2.620 kOhm | divider with unequal shares (1/6 and 1/2) |
 
-A set is refused when w is under the kit's 0.5 um or over its 1000 um, l is under 0.5 um, either is off the 5 nm grid, the string has no segment, or a tap is not a joint of the string (1 to segments minus 1) or does not come after the tap before it.
+A set is refused when w is under the kit's 0.5 um or over its 1000 um, l is under 0.5 um, either is off the 0.01 um grid, the string has no segment, or a tap is not a joint of the string (1 to segments minus 1) or does not come after the tap before it.
 
 A cap_cmim array (cmim_array) is a grid of unit capacitors, rows by columns active units with one ring of dummy units of the same size on the same pitch all round. Every unit is drawn by Magic's generator (sg13g2::cap_cmim_draw) as a single device and flattened into the cell. The generator's guard option stays off, because with a guard ring the unit becomes a cap_rfcmim. The bottom plate is Metal5 and the top plate is TopMetal1 over the Vmim contacts. The active units are split into groups, and each group has its own top and bottom ports. The netlist gives every unit as a cap_cmim with its top plate first, the dummies included.
 
@@ -138,22 +147,24 @@ The generator refuses a unit under 2 um or over 30 um in w or l (the range of Ma
 |---|---|---|
 | KLayout LVS | `make klvs` | the kit's run_lvs.py on each cell's GDS against its netlist |
 | Ring netlist | `make ringnet` | Magic's extraction of a ring holds no device and exactly the ports of its netlist, whose tie counts as a wire |
-| Ring check | `make ringcheck` | each ring listed in primitives/FAMILY.rings encloses its devices, on the built .mag |
+| Ring check | `make ringcheck` | each ring listed in primitives/FAMILY.rings encloses its devices, or its own inner area, with a cut at least every 0.34 um, on the built .mag |
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed, N listed misses' |
 
 `tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, bipolar devices only from Q lines and MIM capacitors only from C lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements and X calls of cap_cmim become C elements). Transistors whose four terminals are one net and capacitors with both plates on one net are dropped, since the deck drops them from the layout side as well. Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
 
 The kit's poly resistors (rppd, rsil, rhigh) are likewise built from R lines only, so X calls of them with three nets become R elements in the copy, and a resistor whose three terminals are one net (a dummy segment of an rppd string) is dropped.
 
-A ring cell's netlist holds the kit's tie device, a ptap1 for the substrate ring and an ntap1 for the n-well ring, with the tap's area and perimeter (for sub_ring_a, a 0.6 um ring around 5 by 5 um, A = 6.2 x 6.2 - 25 = 13.44 um2 and P = 44.8 um). The kit's deck makes that device only where the TEXT layer (63/0) carries "sub!" over Substrate or "well" over the n-well. Magic never writes that layer, so `build.tcl` has KLayout add the label at the port's corner of the ring (primitives/lib/tielabel.py). With it the kit's deck matches all six rings and checks their tap's size. signoff's LVS takes the tie as a wire and refuses a cell whose schematic then holds no device, so checks/ringnet.tcl stands in for it, and the two 'tool:' rows in signoff/pending say so.
+A ring cell's netlist holds the kit's tie device, a ptap1 for the substrate ring and an ntap1 for the n-well ring, with the tap's area and perimeter (for sub_ring_a, a 0.6 um ring around 5 by 5 um, A = 6.2 x 6.2 - 25 = 13.44 um2 and P = 44.8 um). Both are counted in 5 nm steps and written to the last digit, because the deck compares them: with six significant digits an area of 113.7866 um2 was written as 113.787 and three of eight sampled rings failed the kit's LVS. The kit's deck makes that device only where the TEXT layer (63/0) carries "sub!" over Substrate or "well" over the n-well. Magic never writes that layer, so `build.tcl` has KLayout add the label at the port's corner of the ring (primitives/lib/tielabel.py). With it the kit's deck matches all six rings and checks their tap's size. signoff's LVS takes the tie as a wire and refuses a cell whose schematic then holds no device, so checks/ringnet.tcl stands in for it, and the two 'tool:' rows in signoff/pending say so.
 
 A case that fails stays in the suite. Once it is entered in tests/misses with its file and reason, the unit runner prints it as a listed miss and does not count it as a failure, and a listed case that passes fails the run until it leaves the list. Two rstring bench cases stand there today: the first hand total, which left out the r3_cmc model's xw and reads 1.1% under the bench, and a bound of 1e-6 % on equal segments, which the model's bias dependence (about 2e-4 %) misses.
 
 ### Ring check
 
-A guard ring that is opened or missing passes DRC and LVS, so we check the rings ourselves. Each family with rings has a committed list beside its generator, primitives/FAMILY.rings, with one line for each ring that a cell must have: the set, the ring's name, its taps (`substrate` for p+ taps, `nwell` for n+ taps) and the device layers it encloses (Magic's names, such as nmos or pmos). The generator never writes this list. Every family with devices must have one, and `make ringcheck` fails for a family without it.
+A guard ring that is opened or missing passes DRC and LVS, so we check the rings ourselves. Each family with rings has a committed list beside its generator, primitives/FAMILY.rings, with one line for each ring that a cell must have: the set, the ring's name, its taps (`substrate` for p+ taps, `nwell` for n+ taps) and the device layers it encloses (Magic's names, such as nmos or pmos). The two ring families list `hole` in place of device layers, and their ring must close off an inner area of its own. The generator never writes this list. Every family with taps must have one, and `make ringcheck` fails for a family without it.
 
 `tclsh checks/ringcheck.tcl MAG RINGS SET` reads a flat .mag and checks each listed ring on its own. The tap rectangles of the ring's kind are grouped into connected pieces, and the ring is the largest piece whose bounding box holds one of its devices and no other device. A piece around foreign devices belongs to another ring, so an inner ring can't hide behind the outer one. The ring's rectangles are the walls, the grid is made of their own edges and the devices' edges, and a flood starts just outside. The check prints one line a ring, `closed`, `ring open` when the flood reaches a listed device, or `ring missing` when no piece qualifies, and exits 1 unless every ring is closed. A ring therefore passes only when one connected piece of its taps encloses every listed device and its bounding box holds no other device. Only a piece that holds a tap contact counts. The kit's npn13G2 carries an uncontacted p+ ring of its own, which would otherwise pass for a guard ring around a lone device. Magic writes the npn13G2's emitter and base as triangles as well as rectangles. A triangle on a device layer counts as its whole bounding box, and one on a tap layer is never a wall, so neither can make a ring look closed. A file that can't be read, a subcell, a set with no ring line, or a ring whose devices are absent fails as well.
+
+A closed ring must also hold a contact along its whole length. The check takes the ring's contact areas (joined where Magic stores one strip in several rectangles), keeps those that hold a 0.16 um cut, grows each by half the 0.34 um contact pitch that Magic cuts a strip at, and floods again with these as the walls. A stretch of tap longer than the pitch without a cut leaves a way through, and the ring fails with `ring contact gap`. The kit's latch-up rules (LU.d, 6 um) only see such a side when it is longer than about 12 um, so a short side with only its corner cuts would pass them.
 
 The faults ring_open and ring_missing in signoff/primitives.toml are patches in tests/faults. The first opens a 0.4 um gap in the substrate ring of nmos_mirror_a, the second draws the pmos mirrors without their n-well ring, and signoff expects `make ringcheck` to fail and print "ring open" or "ring missing" on the patched copy.
 
