@@ -102,14 +102,14 @@ proc steps {value} {
     return [expr {$value * 200.0}]
 }
 
-test ring-strip-grid "every ring width from 0.3 to 3 um puts a 0.16 um strip on the grid, 0.07 um or more inside the tap" -body {
+test ring-strip-grid "every ring width from 0.3 to 3 um puts a 0.16 um strip on the grid, 0.07 um or more inside both edges of the tap" -body {
     set bad {}
     for {set step 60} {$step <= 600} {incr step} {
         set width [expr {$step / 200.0}]
         lassign [draw::ring_frames 0.005 0 36.665 37.13 $width] outer strip
         foreach a $outer b $strip sign {1 1 -1 -1} {
             set inset [expr {$sign * ([steps $b] - [steps $a])}]
-            if {abs($inset - round($inset)) > 1e-6 || round($inset) < 14 || round($inset) + 32 > $step} {
+            if {abs($inset - round($inset)) > 1e-6 || round($inset) < 14 || $step - round($inset) - 32 < 14} {
                 lappend bad $width
             }
         }
