@@ -10,14 +10,41 @@ BUILD := build/primitives
 SETS := a b c
 FAMILIES := nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair npn_pair switch moscap_array rppd_string cmim_array
 CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(SETS),$(family)_$(set)))
+# the channel's own sets, named by their role in the families' .sets files
+CHANNEL_SETS = $(shell awk '$$1 ~ /^csa_/ {print $$1}' primitives/$(1).sets)
+CHANNEL_CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(call CHANNEL_SETS,$(family)),$(family)_$(set)))
 RINGS := $(foreach family,sub_ring nwell_ring,$(foreach set,$(SETS),$(family)_$(set)))
 LIBRARY := $(wildcard primitives/lib/*.tcl primitives/lib/*.py) primitives/build.tcl
 
-.PHONY: all primitives unit klvs ringnet ringcheck signoff test clean
+.PHONY: all primitives channel-cells schematic unit klvs ringnet ringcheck signoff test clean
 
-all: primitives
+all: primitives schematic
 
 primitives: $(CELLS:%=$(BUILD)/%.gds)
+
+channel-cells: $(CHANNEL_CELLS:%=$(BUILD)/%.gds)
+
+SCHEMATIC_SOURCES := frontend/csa.spice frontend/frontend.spice
+build/frontend/frontend.spice: $(SCHEMATIC_SOURCES) frontend/schematic.tcl $(CHANNEL_CELLS:%=$(BUILD)/%.gds)
+	$(TCLSH) frontend/schematic.tcl $@ $(BUILD) $(SCHEMATIC_SOURCES)
+
+schematic: build/frontend/frontend.spice
+
+include sizing/sizing.mk
+
+# the 1 to 16 pC points again with the array units at rfmode 1, at tt and ss_hot
+.PHONY: nqs
+# A rerun that misses only its rail margins is open while signoff/pending holds unbuilt:study-nqs.
+nqs: build/frontend/frontend.spice benches/charge.sp
+	mkdir -p build
+	-$(TCLSH) checks/nqs_rerun.tcl build/frontend/frontend.spice benches/charge.sp build/nqs > build/nqs.log 2>&1
+	cat build/nqs.log
+	$(TCLSH) checks/nqs_gate.tcl signoff/pending build/nqs.log
+
+# the charge bench again with the array wells' junction to substrate, at the five corners
+.PHONY: well-junction
+well-junction: build/frontend/frontend.spice benches/charge.sp
+	$(TCLSH) checks/well_junction.tcl build/frontend/frontend.spice benches/charge.sp build/well_junction
 
 define family_rule
 $(BUILD)/$(1)_%.gds: primitives/$(1).tcl primitives/$(1).sets $(LIBRARY)
@@ -25,7 +52,7 @@ $(BUILD)/$(1)_%.gds: primitives/$(1).tcl primitives/$(1).sets $(LIBRARY)
 endef
 $(foreach family,$(FAMILIES),$(eval $(call family_rule,$(family))))
 
-unit: primitives
+unit: primitives schematic
 	$(TCLSH) tests/all.tcl
 
 # each verdict is judged against signoff/pending afterwards, so a failing cell does not stop make
@@ -34,8 +61,8 @@ build/klvs/%/verdict: $(BUILD)/%.gds
 	-$(TCLSH) checks/klvs.tcl $* $(BUILD)/$*.gds $(BUILD)/$*.spice $(@D) > $@.new 2>&1
 	tail -n 1 $@.new > $@
 
-klvs: $(CELLS:%=build/klvs/%/verdict)
-	$(TCLSH) checks/klvs_pending.tcl signoff/pending build/klvs $(CELLS)
+klvs: $(CELLS:%=build/klvs/%/verdict) $(CHANNEL_CELLS:%=build/klvs/%/verdict)
+	$(TCLSH) checks/klvs_pending.tcl signoff/pending build/klvs $(CELLS) $(CHANNEL_CELLS)
 
 ringnet: primitives
 	$(TCLSH) checks/ringnet.tcl $(BUILD) build/ringnet $(RINGS)
@@ -45,21 +72,25 @@ ringnet: primitives
 # their own inner area.
 # no diffusion to guard
 RING_FAMILIES := $(filter-out cmim_array,$(FAMILIES))
-ringcheck: primitives
+ringcheck: primitives channel-cells
 	@status=0; \
 	for family in $(RING_FAMILIES); do \
-	    for set in $(SETS); do \
+	    for set in $(SETS) $$(awk '$$1 ~ /^csa_/ {print $$1}' primitives/$$family.sets); do \
 	        $(TCLSH) checks/ringcheck.tcl $(BUILD)/$${family}_$$set.mag primitives/$$family.rings $$set || status=1; \
 	    done; \
 	done; \
 	exit $$status
 
-signoff: primitives
+signoff: primitives channel-cells
 	signoff run signoff/primitives.toml
 
+.PHONY: signoff-frontend
+signoff-frontend: schematic
+	signoff run signoff/frontend.toml
+
 # stages in order, each timed, stopping at the first that fails
-STAGES := unit klvs ringnet ringcheck signoff
-test: primitives
+STAGES := unit klvs ringnet ringcheck signoff signoff-frontend nqs well-junction
+test: primitives schematic
 	@for stage in $(STAGES); do \
 	    start=$$(date +%s); \
 	    echo "== stage $$stage"; \

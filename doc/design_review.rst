@@ -29,10 +29,11 @@ is named in its place.
      - For the primitives, the moscap_gate_well stretch figure of the
        MOS-capacitor bench, 2.18 to 2.46 fF/um2 over the three arrays and
        the five corners (MOS-capacitor array report, ``make moscap-report`` at commit
-       0c9eb1e), a little above the 2 fF/um2 of the plan. The deck is held
-       against a depletion figure by hand in tests/moscap_bench.test. Still
-       open for the channel: rise_time at the five corners and the load
-       budget in the sizing report.
+       0c9eb1e). For the CSA, the wells float through csa_bleed and rise_time is met
+       on the schematic at the five corners, 1.27 to 4.39 ns with the worst at
+       ss_cold (``signoff run signoff/frontend.toml`` on the CSA schematic, with 1.5 pF standing in for Cd). The load budget is in the sizing
+       report (``make sizing``). Not built yet: rise_time on the extracted
+       channel.
    * - 2
      - The knees tracked VBE while the PMOS threshold moves by about 0.15 V.
        At ff, 85 C, 1.08 V the units are partly inverted at rest, and the
@@ -41,7 +42,10 @@ is named in its place.
      - binding: sensitivity
      - V_BL set from a replica array unit plus a fixed knee distance (about
        0.2 V). ff_hot (ff, 1.08 V, 85 C) is a locked corner.
-     - Not built yet: sensitivity at ff_hot, and sensitivity_mc.
+     - V_BL is the replica's onset plus a 14-segment rppd knee at a T/R current.
+       sensitivity is met on the schematic at the five corners, 0.787 to 0.862
+       mV/fC, the worst at ss_cold and ff_hot reading 0.83 to 0.84 (``signoff run signoff/frontend.toml`` on the CSA schematic). Not built
+       yet: sensitivity_mc and the extracted channel.
    * - 3
      - Base current peaks at ss_hot (beta about 320, 0.63 uA for Q1 alone),
        not at ss_cold. A base-current mirror with a gain of 7 to 10 from a
@@ -69,15 +73,16 @@ is named in its place.
      - Our own rerun of the 1 to 16 pC points with the array units at
        rfmode 1, set against sign-off's figures; 30 mV of extra rail margin;
        short units where the sensitivity allows.
-     - For the primitives, the gate step of one W 20 um, L 10 um unit with
-       the plain model and with rfmode 1 at tt and ss_hot, in the
-       MOS-capacitor array report (``make moscap-report`` at commit 0c9eb1e), and
-       tests/moscap_report.test for its arithmetic. At 1 V of overdrive the
-       plain model reaches 90% of the channel charge in 0.93 ns and rfmode 1
-       in 6.6 ns (tt) and 7.2 ns (ss_hot). At 0.2 V of overdrive rfmode 1
-       takes 19.9 ns (tt). The review's 40 ns was not rerun in its own
-       setting. Still open for the channel: the non-quasi-static rerun of the
-       1 to 16 pC points and its 30 mV of extra rail margin.
+     - For the primitives, the gate step of one W 20 um, L 10 um unit in the
+       MOS-capacitor array report (``make moscap-report`` at commit 0c9eb1e): 90%%
+       of the channel charge in 0.93 ns with the plain model, 6.6 ns (tt) and
+       7.2 ns (ss_hot) with rfmode 1. For the CSA, checks/nqs_rerun.tcl
+       (``make nqs``) reruns 969 fC to 16 pC at tt and ss_hot with the 36 array
+       units at rfmode 1. The lowest level falls from 230.0 to 130.2 mV at tt and
+       from 176.7 to 96.5 mV at ss_hot, 80 to 100 mV rather than 26 mV, and the
+       969 fC step overshoots by 27.7%% against 6 to 7%% quasi-static. Not met: the
+       30 mV of extra margin fails at ss_hot, and unbuilt:study-nqs stays on the
+       open list with these figures; checks/nqs_gate.tcl holds the run to that row.
    * - 6
      - A 100 ns supply ramp with EN high and RST low leaves IN near 0.3 V,
        charged only by the base-current feed and the saturated servo (well
@@ -135,7 +140,12 @@ is named in its place.
      - The fault cuts the reference branch that feeds both the fold source
        and the sink, so Q1 runs at a tenth. A charge whose step never reaches
        90% prints the window length as its rise time.
-     - Not built yet: the mirror_tenth fault, which must fail rise_time.
+     - The charge bench prints the 170 ns window as the rise time of a step
+       that never reaches 90%% or a transient that stops, and tests/csa.test runs it
+       on a copy of the CSA without its fold source (tests/cases/csa_no_fold.patch):
+       every rise_ns reads 170 and the sensitivity fails, and the run does not
+       void. Not built yet: the mirror_tenth fault, which waits for the bias
+       block.
    * - 10
      - About 528 charge transients (sweep, mismatch, two fault reruns) at 10
        to 15 s each on the extracted channel, with the build, KLayout LVS and
@@ -145,8 +155,12 @@ is named in its place.
        Transients end a few shaping times after the peak. The 1 ms ramp takes
        a coarse step until the supply is up. A fault rebuilds only the cell it
        touches. One transient's time is measured and written in the plan.
-     - Not built yet: CI's printed stage times on 2 cores, and the measured
-       time of one charge transient on the first extracted channel.
+     - One charge transient of the CSA schematic takes about 4 s at tt (the
+       sizing report gives the measured run). The charge deck runs no transient at
+       the 45 ns code until the shaper exists, which halves the charge runs, and
+       the frontend configuration's spec check took 34 CPU minutes at the five
+       corners (``signoff run signoff/frontend.toml`` on the CSA schematic). Not built yet: CI's stage times on 2 cores and the
+       time of one transient on the extracted channel.
 
 Findings of the second review
 -----------------------------
@@ -180,7 +194,10 @@ to the specification.
      - binding: a second hit reads low
      - The servo is split into a weak fast path that sets T = Cf/gm and a slow
        integrating path that carries the DC current.
-     - Not built yet: out_undershoot.
+     - The CSA has both paths on schematic. The sizing report (``make
+       sizing``, sweeps servo, mim and decay) gives T of 1.46 to 3.40 us, under
+       the 2.8 us target at tt, ff_cold and ff_hot, and a fit to a 45 fC decay
+       at tt within 7% of the sweep's T. Not built yet: out_undershoot.
    * - 13
      - No bench measured the shaping time, so a wrong tap or a weak tap gate
        at 1.08 V and -40 C would ship unseen.
@@ -225,22 +242,32 @@ to the specification.
      - stretch: recovery
      - Integrator held outside the high-gain range, a large-signal path
        limited to a 2.8 us slope of the step, tau_i at least 10 T.
-     - Not built yet: the recovery row and a recovery run on the schematic.
+     - The sizing report gives tau_i of 3.6 to 20.8 times T, under 10 T at
+       four corners, so this sizing target is not met. Not built yet: the
+       large-signal path, the recovery row and a recovery run.
    * - 18
      - Leakage of a hole-collecting electrode flows into IN with the signal's
        sign, and a source-only slow path saturates once it exceeds the base
        current (0.11 uA at ff_cold).
      - no row fails, the channel fails with a leaky sensor
      - Push-pull slow path, a weak-inversion PMOS source and NMOS sink.
-     - Not built yet: leakage_sensitivity.
+     - The slow path is push-pull: a degenerated PMOS source, and a sink that
+       takes over, mirrored 25 times, when the source carries less than 48 nA.
+       leakage_sensitivity reads 0.785 to 0.853 mV/fC with 1 uA at the five corners
+       (``signoff sim signoff/frontend.toml leakage --schematic`` at the five
+       corners, the worst at ss_cold). At ff_cold the sink's largest current, about
+       0.96 uA, is barely above the 0.9 uA that 1 uA of leakage less the base
+       current needs, and with a further nodeset on the sink's gate the operating
+       point settled in a second state that read 0.03 mV/fC. Not built yet: a
+       margin on the sink's range at ff_cold.
 
 Findings since, and of the third review
 ---------------------------------------
 
 A scratch core with the replica and a real fold source, and then a review of
 the changed plan, moved the knee distance, the input current, the load budget
-and the servo's start-up. These parts are not built yet, so every row below
-waits for the CSA, shaper and bias issues.
+and the servo's start-up. The CSA now exists on schematic, and the rows name
+what covers them there. The shaper and the bias are not built yet.
 
 .. list-table:: Findings since the second review
    :header-rows: 1
@@ -258,8 +285,10 @@ waits for the CSA, shaper and bias issues.
      - binding: sensitivity
      - A knee distance of about 0.3 V. V_BL then reaches 0.77 V at ff_hot,
        so the cascode's headroom at 1.08 V is the next limit.
-     - Not built yet: sensitivity at ss_hot and ff_hot, and the sizing
-       report's sweep of the knee distance.
+     - The knee distance is 0.24 V at -40 C to 0.43 V at 85 C (PTAT, from a T/R
+       current through rppd). The sizing report sweeps it at ss_hot and ff_hot with
+       the sensitivity at 45 and 97 fC and the cascode's headroom. sensitivity at
+       ss_hot and ff_hot is 0.81 and 0.83 mV/fC at 97 fC on the schematic (``signoff run signoff/frontend.toml`` on the CSA schematic).
    * - 20
      - The loop formula behind the 4 pF budget takes gm at 27 C and leaves
        out the fold node. At ss_hot a 45 fC step rose in 10.7 ns with 4 pF
@@ -267,8 +296,11 @@ waits for the CSA, shaper and bias issues.
      - binding: rise_time
      - 300 to 450 uA in Q1 and Q2 with a load budget of 2.5 to 3.5 pF, the
        point chosen in the sizing report with the base-current noise.
-     - Not built yet: rise_time at ss_hot and the sizing report's load
-       budget.
+     - Q1 and Q2 carry about 400 uA together at ss_hot (Q1 two devices of Nx 4,
+       Q2 one). rise_time is met on the schematic, worst 4.39 ns at ss_cold and
+       under 4.1 ns at ss_hot (``signoff run signoff/frontend.toml`` on the CSA schematic). tests/csa.test holds the 45 fC rise at tt
+       to the plan's loop time constant from AC runs at the operating point.
+       The load budget against the current is in the sizing report.
    * - 21
      - Rf's noise is kT/C noise on the shaper's Cf referred through
        C_rest/Cd, independent of the shaping time, 830 to 1016 e- at ss_hot
@@ -286,8 +318,11 @@ waits for the CSA, shaper and bias issues.
      - A weak-inversion beta multiplier (current as T/R), every branch sized
        at ss_hot to 0.78 mA or less. Bench-driven bias ports follow the same
        law until the bias exists.
-     - Not built yet: active_current at ff_hot, and the CSA rows at the
-       currents that the bias will give.
+     - Every CSA bench drives the bias ports by the T/R law (ss_hot value times
+       T/358.15 K times 286 over rsh_rppd), so the CSA rows are judged at the
+       currents the bias will give, 1.22 times the ss_hot figure at ff_hot. The
+       CSA's supply current at each corner is in the sizing report. Not built yet:
+       active_current, which waits for the bias and the shaper.
    * - 23
      - Boosting the fast and slow paths by one factor leaves the loop's slow
        root at 1/tau_i, so the integrator still settles in tens of
@@ -305,5 +340,9 @@ waits for the CSA, shaper and bias issues.
      - binding: rise_time, rise_time_mc
      - The load budget counts the junction from the drawn wells, and our own
        variant of the charge bench adds it as diodes at the well nets.
-     - Not built yet: the rise-time variant with the junction, on the
-       schematic and on the extracted channel.
+     - checks/well_junction.tcl (``make well-junction``) adds one ddnwpsub per
+       array well, 4668 um2 and 430 um from each drawn well (535 fF at zero bias),
+       to a copy of the schematic and runs the charge bench at the five corners with
+       and without it, failing on a rise time over 10 ns. The sizing report counts
+       the junction in the load budget. Not built yet: the same run on the
+       extracted channel.

@@ -12,7 +12,7 @@ source [file join $root primitives lib params.tcl]
 source [file join $root primitives lib netlist.tcl]
 source [file join $root primitives lib cmim.tcl]
 
-set sets [params::read_sets [file join $root primitives cmim_array.sets]]
+set sets [params::library_sets [file join $root primitives cmim_array.sets]]
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
 proc slurp {path} {

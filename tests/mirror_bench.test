@@ -205,6 +205,8 @@ proc sets_table {} {
         foreach line [split [read $f] \n] {
             if {[regexp {^\s*(#|$)} $line]} continue
             set params [lassign $line name]
+            # the channel's sets have no primitive bench
+            if {![string match {[a-z]} $name]} continue
             dict set table ${family}_$name [list [dict get $params ratio] [dict get $params current]]
         }
         close $f

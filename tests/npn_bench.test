@@ -10,7 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests deck.tcl]
 source [file join $root primitives lib params.tcl]
 
-set sets [params::read_sets [file join $root primitives npn_pair.sets]]
+set sets [params::library_sets [file join $root primitives npn_pair.sets]]
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
 proc write_standin {dir cell text} {

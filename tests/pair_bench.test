@@ -101,6 +101,8 @@ proc set_currents {} {
     set currents {}
     foreach line [split [read $channel] \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
+        # the channel's sets have no primitive bench
+        if {![string match {[a-z]} [lindex $line 0]]} continue
         dict set currents cc_pair_[lindex $line 0] [dict get [lrange $line 1 end] current]
     }
     close $channel

@@ -14,7 +14,7 @@ source [file join $root primitives lib rstring.tcl]
 
 set sets_file [file join $root primitives rppd_string.sets]
 set sets [dict create]
-dict for {name parameters} [params::read_sets $sets_file] {
+dict for {name parameters} [params::library_sets $sets_file] {
     dict set sets $name [params::check_rstring $parameters]
 }
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}

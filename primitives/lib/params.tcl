@@ -37,6 +37,11 @@ proc params::read_sets {path} {
     return $sets
 }
 
+# The library's own proof sets, named by one letter; the channel's sets carry their role's name
+proc params::library_sets {path} {
+    return [dict filter [read_sets $path] key {[a-z]}]
+}
+
 proc params::lookup {path name} {
     set sets [read_sets $path]
     if {![dict exists $sets $name]} {

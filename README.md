@@ -9,7 +9,7 @@ Release 1 is the primitive library. All ten families are built: nmos and pmos cu
 On a fresh machine with the tools below, two commands do everything:
 
 ```
-make          # draws every primitive into build/primitives (layout, GDS and netlist)
+make          # draws every primitive and the channel's cells into build/primitives, and writes the channel schematic
 make test     # unit tests, our own checks, and signoff on each configuration
 ```
 
@@ -17,7 +17,7 @@ make test     # unit tests, our own checks, and signoff on each configuration
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs but does not contain. `make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which also names every cell, bench and fault of the specification that is not built yet. The channel's configuration, signoff/frontend.toml, comes with the first channel schematic. signoff does run a configuration with no layout and no schematic, but it then finds nothing failing under the channel's drc, lvs, pex and fault rows and asks for them to be removed, and the channel needs those rows back once its layout exists. Until then the channel's rows stay in signoff/pending and are not run.
+The project's sign-off is the machine's `signoff` command, which the project needs but does not contain. `make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which also names every cell, bench and fault of the specification that is not built yet. `make signoff-frontend` runs `signoff run signoff/frontend.toml` on the channel, which is the CSA on schematic for now. The channel has no layout yet, so signoff judges every row on the schematic as the item ROW/schematic, and drc, lvs and pex are N/A. Their rows and the channel's fault rows are off the open list until the layout and the faults exist, and come back with them.
 
 The locked files under signoff/ are copies of the project's lock and are never edited. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project root, and `signoff lock` compares them.
 
@@ -149,6 +149,9 @@ The generator refuses a unit under 2 um or over 30 um in w or l (the range of Ma
 | Ring netlist | `make ringnet` | Magic's extraction of a ring holds no device and exactly the ports of its netlist, whose tie counts as a wire |
 | Ring check | `make ringcheck` | each ring listed in primitives/FAMILY.rings encloses its devices, or its own inner area, with a cut at least every 0.34 um, on the built .mag |
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed, N listed misses' |
+| Sizing | `make sizing` | writes sizing/csa.md from the CSA's sweeps at the five corners |
+| Non-quasi-static rerun | `make nqs` | the charge points from 969 fC to 16 pC at tt and ss_hot with the array units at rfmode 1, held to 130 mV from either rail |
+| Wells' junction | `make well-junction` | the charge bench at the five corners with the array wells' junction to substrate added, held to the 10 ns rise time |
 
 `tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, bipolar devices only from Q lines and MIM capacitors only from C lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements and X calls of cap_cmim become C elements). Transistors whose four terminals are one net and capacitors with both plates on one net are dropped, since the deck drops them from the layout side as well. Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
 
@@ -246,6 +249,59 @@ On the rc-extracted arrays the bench gave these figures (`make test` at commit 1
 
 Every group reads high. The extracted netlist holds about 0.7 to 1.6 fF a unit between a group's plates beyond the model's own area and sidewall terms, most of it fringe from each top plate to its own bottom plate's margin and to the bottom plates of neighbouring units of the same group. It weighs most on the smallest unit, and most at ff, where the capacitor's area term is 10% lower. The worst figure is 1.55% (a, t1 b1, ff_cold) against the 2% limit. With 5 um units set a read 1.98% at ff_cold (`signoff sim` of the cmim bench at ff_cold, on a scratch configuration holding only the three arrays, at commit 1ddd241 with set a and the deck's unit_a both changed to 5 um), which left too little margin, so set a was given 6 um units. signoff notes that the deck holds kit devices that are in no layout, which are the three isolated units.
 
+## The CSA (release 2, on schematic)
+
+The CSA is drawn as a netlist, frontend/csa.spice, whose every device is an instance of a primitive cell built from the channel's own parameter sets (the sets named csa_ROLE in primitives/FAMILY.sets). frontend/frontend.spice wraps it as the channel cell frontend, and `make schematic` writes build/frontend/frontend.spice with the primitive netlists that it calls (frontend/schematic.tcl). The 31 channel cells are built, signed off and checked with the library: signoff's drc, lvs and pex in signoff/primitives.toml, the kit's KLayout LVS (`make klvs`) and the ring check (each family's .rings file lists their rings).
+
+A positive charge at IN lowers the CSA output. Q1 (two npn13G2 of four emitters) folds into a PMOS cascode that ends on the output, and Q2 (one device of four emitters, the same base) pulls the output directly. A PMOS mirror sources the fold, an NMOS mirror sinks the output, and both are fed from IBF, together with the cascode's bias diode. The feedback is two MOS-capacitor arrays of 18 units of W 20 um and L 10 um each, with no cap_cmim, because the arrays' overlap and junctions already give a rest capacitance of about 1.14 pF. Each array's n-well floats at signal speed: an off-biased long PMOS (csa_bleed, gate at V_BL) holds it at VNW, and transmission gates tie it to VNW while RST or POR is high. Two more gates short IN to the output on RST or POR.
+
+The baseline V_BL is built from a copy of IN (a diode-connected npn13G2 at 8 to 10 uA), the inversion onset of a replica of the array unit (eight units at 2 uA, so 250 nA a unit, its well at VNW) below it, and the knee distance above that: 2 uA from IBR through a 14-segment rppd string. The knee therefore follows T, from 0.24 V at -40 C to 0.43 V at 85 C, which keeps the arrays the same number of weak-inversion slopes from their onset at every corner. A knee of 12 segments left 97 fC at 0.711 mV/fC at ss_cold (a scratch run, not committed).
+
+The servo has the fast path and the push-pull slow path. The fast path is an NMOS pair with a mirror load (tail 24 nA from IBS) whose output current into IN follows the CSA output against V_BL. The slow path integrates the same error on a 19 pF MIM (cmim_array_csa_integrator_cap, 25 units) with a 2 nA pair from IBI, and its output drives a PMOS source into IN through a 47 kOhm rppd degeneration. A copy of that PMOS's current is compared with 48 nA from IBS, and when the source carries less than that the difference, mirrored 25 times, sinks current from IN. Only one of the two carries current at a time, and the sink takes over when the detector leaks more than the base current. The integrator's capacitor is a MIM, not a MOS capacitor, because a MOS capacitor's gate leakage at this bias is comparable to the integrator's 1 nA a side.
+
+| Port | Function | Bench drive (value at ss_hot) |
+|---|---|---|
+| IN | detector electrode | 5 pF and the charge |
+| CSA | CSA output | 1.5 pF standing in for the shaper's Cd |
+| VDD, VSS | supply and ground | {vdd}, 0 |
+| RST, POR | reset, power-on reset (1 resets) | 0 |
+| VNW | well bias | 0.9 V |
+| IBF | fold, sink and cascode reference, into an NMOS diode | 30 uA |
+| IBR | replica and knee reference | 4 uA |
+| IBS | servo fast path and the sink's threshold | 48 nA |
+| IBI | servo integrator | 2 nA |
+
+The bias ports stand in for the bias block. Each bench drives them with the beta multiplier's T/R law: the ss_hot value times T/358.15 K times 286 over the corner's rppd sheet resistance (rsh_rppd of the kit's corner library), so ff_hot carries 1.22 times the ss_hot current and ss_cold 0.65 times.
+
+The sizing report, sizing/csa.md (`make sizing`), gives every sweep behind these choices at the five corners: Q1 and Q2, the fold's headroom, one array unit's capacitances, the replica and the knee distance with its sweep, the load budget, the servo's T and tau_i, the wall time of one transient and the table of every device.
+
+### Results on the schematic
+
+`signoff run signoff/frontend.toml` ends in SIGNOFF OPEN, and every CSA row is met on the schematic at the five corners (the run before this README's commit, with the decks as committed).
+
+| Row | Figure | Worst | Target of the design |
+|---|---|---|---|
+| sensitivity | 0.787 to 0.862 mV/fC at 45, 66 and 97 fC | 0.787 at ss_cold | 0.75 to 0.95 |
+| csa_rising | 0 steps that do not rise | | |
+| csa_rails | 176.7 to 302.6 mV | 176.7 mV at ss_hot | 130 mV |
+| rise_time | 1.27 to 4.39 ns over the 17 charges | 4.39 ns at ss_cold | 8 ns |
+| vce_charge | 0.91 to 1.24 V | 1.24 V at ff_cold | |
+| leakage_sensitivity (stretch) | 0.785 to 0.853 mV/fC | 0.785 at ss_cold | |
+| mid_slope (stretch) | 58.3 (ss_cold) to 82.2 (ss_hot) mV/pC | | |
+| low_slope (stretch) | 10.2 (ss_cold) to 12.6 (ff_hot) mV/pC | | |
+
+The leakage figures come from `signoff sim signoff/frontend.toml leakage --schematic` at the five corners. Every figure sits inside the design's target, not only the limit. The rows stay on the open list until the channel is laid out, and the OUT rows until the shaper exists.
+
+Two weaknesses stand. The non-quasi-static rerun (`make nqs`) takes the lowest level at 16 pC from 176.7 to 96.5 mV at ss_hot and from 230.0 to 130.2 mV at tt, 80 to 100 mV rather than the 30 mV that the plan allows, and the 969 fC step overshoots by 27.7% against 6 to 7%. The units of L 10 um fill their channel too slowly for the CSA's fall, and shorter units would raise the rest capacitance past the sensitivity window, so the rerun misses and unbuilt:study-nqs stays on the open list with these figures. checks/nqs_gate.tcl lets `make nqs` pass only on that miss, while the row stands. Second, at ff_cold the sink of the slow path reaches about 0.96 uA, just over the 0.9 uA that 1 uA of leakage less the base current needs. The sizing report shows more misses against the plan's sizing targets, which no row binds yet. The fast path's T is 1.46 to 3.40 us, under 2.8 us at tt, ff_cold and ff_hot, and tau_i is 3.6 to 20.8 times T, under 10 T at four corners (sweeps servo and mim); the fit to a 45 fC decay at tt gives T 0.93 times the sweep's. The integrator's gm comes out well above its tail current's weak-inversion figure at ff_hot, and the servo needs its own rework, which the next issue on the servo takes up. The CSA node carries 4.32 pF at ss_hot, over the 3.26 pF that the plan's budget allows at 414 uA in Q1 and Q2, although the 45 fC rise there is 4.28 ns. The channel draws 1.305 times its ss_hot current at ff_hot rather than 1.22, because the mirrors' ratios grow with the fast corner's drain voltages; the CSA alone draws 0.746 mA there. Finally, both arrays have the same units and the same well bias, so they invert together and the response has two slopes rather than the plan's three; mid_slope and low_slope are printed, but no row binds them.
+
+### Charge and leakage benches
+
+benches/charge.sp puts the 17 charges from 45 fC to 16 pC into IN as 1 ns current pulses (250 ps edges), one transient each from the operating point, and prints sens_mv_per_fc for 45, 66 and 97 fC, rise_ns for every charge, csa_nonrising, csa_margin_mv, vce_max_v and the two compression slopes. A step is the baseline before the pulse less the lowest level in the window, and the rise time runs from 10 to 90% of it on the falling edge. A charge whose step never reaches 90%, or whose transient stops, prints the 170 ns window as its rise time, so a broken CSA fails its rows without voiding the run. Until the shaper exists only the 10 ns code feeds a row, so at the other codes the deck runs nothing. benches/leakage.sp reads 97 fC with 1 uA of leakage into IN and without.
+
+The decks integrate with gear, tighter absolute tolerances (abstol 1e-13, chgtol 1e-16) and a largest step of 0.25 ns, and start from nodesets on IN and the CSA output. With the trapezoidal rule, 100 ps edges or the default tolerances, the transient of some charge at a hot corner stopped at Q1 on the pulse edge ("timestep too small"), and the operating point at ff_hot did not converge from the default start. Gear with a 1 ns step read the stand-in's rise time 3.5% short, hence the 0.25 ns step. The leakage deck also sets nodesets on the integrator and the sink's gate, without which its operating point at ff_hot with 1 uA did not converge.
+
+tests/charge_bench.test holds the decks against stand-ins known by hand, and tests/csa.test holds the CSA itself against hand figures at tt: the 45 fC sensitivity against one over the feedback capacitance from an AC run at the operating point, the 45 fC rise time against the loop time constant of the plan's section CSA, and the charge bench on a copy patched to lose its fold source (tests/cases/csa_no_fold.patch), which must print the window as every rise time.
+
 ## Tools
 
 | Tool | Where it comes from on this machine |
@@ -254,15 +310,17 @@ Every group reads high. The extracted netlist holds about 0.7 to 1.6 fF a unit b
 | Magic 8.3, Netgen 1.5, KLayout 0.30, ngspice 45, xschem | /usr/local/bin, installed with the machine; the build runs KLayout for the npn13G2 PCell, the rings' tie labels and the rppd strings' EXTBlock |
 | IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2 (PDK_ROOT is /opt/pdk) |
 | Python with the klayout module | $PYTHON_EXE (/opt/eda/bin/python3), for the kit's run_lvs.py |
-| tclsh 8.6 with tcllib, make, rsync | Debian packages tcl, tcllib, make and rsync, installed by .ci/run |
+| tclsh 8.6 with tcllib, make, rsync, patch | Debian packages tcl, tcllib, make, rsync and patch, installed by .ci/run |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | primitives/ | one generator per family, shared drawing procedures in lib/, the parameter sets and the ring lists |
-| benches/ | ngspice decks of the primitive benches and their figure arithmetic |
-| checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check, ring check |
+| frontend/ | the channel's netlists (the CSA and the frontend cell) and the script that writes the schematic |
+| sizing/ | the CSA's sizing sweeps, their report writer and the generated report csa.md |
+| benches/ | ngspice decks of the primitive and channel benches, their figure arithmetic, our own corner runner |
+| checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check, ring check, the non-quasi-static rerun and its gate, the wells' junction variant |
 | signoff/ | configuration, locked limits, open list |
 | doc/ | design notes and the review table |
 | tests/ | tcltest suites, their inputs in tests/cases and the fault patches in tests/faults |
