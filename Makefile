@@ -16,7 +16,7 @@ CHANNEL_CELLS := $(foreach family,$(FAMILIES),$(foreach set,$(call CHANNEL_SETS,
 RINGS := $(foreach family,sub_ring nwell_ring,$(foreach set,$(SETS),$(family)_$(set)))
 LIBRARY := $(wildcard primitives/lib/*.tcl primitives/lib/*.py) primitives/build.tcl
 
-.PHONY: all primitives channel-cells schematic unit klvs ringnet ringcheck signoff test clean
+.PHONY: all primitives channel-cells schematic unit klvs ringnet ringcheck signoff startup test clean
 
 all: primitives schematic
 
@@ -40,6 +40,11 @@ nqs: build/frontend/frontend.spice benches/charge.sp
 	-$(TCLSH) checks/nqs_rerun.tcl build/frontend/frontend.spice benches/charge.sp build/nqs > build/nqs.log 2>&1
 	cat build/nqs.log
 	$(TCLSH) checks/nqs_gate.tcl signoff/pending build/nqs.log
+
+# the CSA's start-up after POR and after RST held for 100 us, from the integrator's capacitor
+# and the array wells at VSS, at the five corners
+startup: build/frontend/frontend.spice benches/startup.sp
+	$(TCLSH) checks/startup.tcl build/frontend/frontend.spice build/startup
 
 # the charge bench again with the array wells' junction to substrate, at the five corners
 .PHONY: well-junction

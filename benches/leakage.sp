@@ -30,8 +30,10 @@ Xdut in csa vdd 0 rst por vnw ibf ibr ibs ibi frontend
 .nodeset v(in)=0.72 v(csa)=0.72
 
 * Q1's transient at the pulse edge stops with "timestep too small" at some charge and hot corner
-* under the trapezoidal rule or the default tolerances; gear with these got through every run
-.options method=gear abstol=1e-13 chgtol=1e-16
+* under the trapezoidal rule or the default tolerances; gear with these got through every run.
+* With the default gmin of 1e-12 S the operating point at ss_cold has no solution: at -40 C the
+* servo's tail and hold currents are too small beside gmin.
+.options method=gear abstol=1e-13 chgtol=1e-16 gmin=1e-15
 * With 1 uA into IN the push-pull's sink carries it, and the operating point at ff_hot only
 * converges when it starts with the integrator high. A nodeset on the sink's gate as well put
 * ff_cold into a second solution that reads 0.03 mV/fC.

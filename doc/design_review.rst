@@ -30,8 +30,9 @@ is named in its place.
        MOS-capacitor bench, 2.18 to 2.46 fF/um2 over the three arrays and
        the five corners (MOS-capacitor array report, ``make moscap-report`` at commit
        0c9eb1e). For the CSA, the wells float through csa_bleed and rise_time is met
-       on the schematic at the five corners, 1.27 to 4.39 ns with the worst at
-       ss_cold (``signoff run signoff/frontend.toml`` on the CSA schematic, with 1.5 pF standing in for Cd). The load budget is in the sizing
+       on the schematic at the five corners, 1.21 to 4.16 ns with the worst at
+       ss_cold (``signoff sim signoff/frontend.toml charge --schematic`` at the
+       five corners, with 1.5 pF standing in for Cd). The load budget is in the sizing
        report (``make sizing``). Not built yet: rise_time on the extracted
        channel.
    * - 2
@@ -43,8 +44,9 @@ is named in its place.
      - V_BL set from a replica array unit plus a fixed knee distance (about
        0.2 V). ff_hot (ff, 1.08 V, 85 C) is a locked corner.
      - V_BL is the replica's onset plus a 14-segment rppd knee at a T/R current.
-       sensitivity is met on the schematic at the five corners, 0.787 to 0.862
-       mV/fC, the worst at ss_cold and ff_hot reading 0.83 to 0.84 (``signoff run signoff/frontend.toml`` on the CSA schematic). Not built
+       sensitivity is met on the schematic at the five corners, 0.764 to 0.831
+       mV/fC, the worst at ss_cold (``signoff sim signoff/frontend.toml charge
+       --schematic`` at the five corners). Not built
        yet: sensitivity_mc and the extracted channel.
    * - 3
      - Base current peaks at ss_hot (beta about 320, 0.63 uA for Q1 alone),
@@ -78,9 +80,9 @@ is named in its place.
        of the channel charge in 0.93 ns with the plain model, 6.6 ns (tt) and
        7.2 ns (ss_hot) with rfmode 1. For the CSA, checks/nqs_rerun.tcl
        (``make nqs``) reruns 969 fC to 16 pC at tt and ss_hot with the 36 array
-       units at rfmode 1. The lowest level falls from 230.0 to 130.2 mV at tt and
-       from 176.7 to 96.5 mV at ss_hot, 80 to 100 mV rather than 26 mV, and the
-       969 fC step overshoots by 27.7%% against 6 to 7%% quasi-static. Not met: the
+       units at rfmode 1. The lowest level falls from 233.6 to 135.7 mV at tt and
+       from 182.4 to 102.8 mV at ss_hot, 80 to 100 mV rather than 26 mV, and the
+       969 fC step overshoots by 28 to 29%% against 7 to 8%% quasi-static. Not met: the
        30 mV of extra margin fails at ss_hot, and unbuilt:study-nqs stays on the
        open list with these figures; checks/nqs_gate.tcl holds the run to that row.
    * - 6
@@ -195,9 +197,10 @@ to the specification.
      - The servo is split into a weak fast path that sets T = Cf/gm and a slow
        integrating path that carries the DC current.
      - The CSA has both paths on schematic. The sizing report (``make
-       sizing``, sweeps servo, mim and decay) gives T of 1.46 to 3.40 us, under
-       the 2.8 us target at tt, ff_cold and ff_hot, and a fit to a 45 fC decay
-       at tt within 7% of the sweep's T. Not built yet: out_undershoot.
+       sizing``, sweep servo) gives T of about 2.2 us at tt, ss_hot and ff_cold and about
+       0.27 us at ff_hot, where the switched-off start-up pair of the fast
+       path leaks gain into IN, so the 2.8 us target is missed at every
+       corner. Not built yet: out_undershoot.
    * - 13
      - No bench measured the shaping time, so a wrong tap or a weak tap gate
        at 1.08 V and -40 C would ship unseen.
@@ -215,10 +218,15 @@ to the specification.
        closes that in 6 to 25 us. An open-loop preset of the integrator would
        have to match the base current within 7 nA.
      - binding: enable_settle, ramp_fast
-     - Fast and slow paths at about 40 times their gain during POR, RST and a
-       0.5 us boost window after each, no preset, wells released at the end
-       of the window.
-     - Not built yet: enable_settle, ramp_fast and enable_sensitivity.
+     - Start-up gains during POR, RST and an RC-timed window after each, no
+       preset, wells released when the fast path's start-up gain ends. During
+       a reset the integrator's start-up pair sets the push-pull pair so that
+       no current is left through the reset gates.
+     - The start-up run (checks/startup.tcl, ``make startup``), which stands
+       in for the enable bench until the bias exists. It does not settle
+       inside 2 us at every corner (figures in the README's section on the
+       servo), and tests/servo_faults.test lists servo-startup-corners as a
+       miss. Not built yet: enable_settle, ramp_fast and enable_sensitivity.
    * - 15
      - Both shaper time constants equal to the code put the peaking time 27
        to 55% late at ss_hot.
@@ -240,11 +248,18 @@ to the specification.
        1.2 uA, the integrator winds up, and the CSA returns after 115 to
        400 us.
      - stretch: recovery
-     - Integrator held outside the high-gain range, a large-signal path
-       limited to a 2.8 us slope of the step, tau_i at least 10 T.
-     - The sizing report gives tau_i of 3.6 to 20.8 times T, under 10 T at
-       four corners, so this sizing target is not met. Not built yet: the
-       large-signal path, the recovery row and a recovery run.
+     - A large-signal path that conducts only once the arrays invert, limited
+       to 5 uA at ss_hot (16 pC over 2.8 us is 5.7 uA). No hold of the
+       integrator: each hold that we drew either left the operating point
+       without a solution at ss_cold or gave the CSA a second, stuck state
+       with 1 uA of leakage, and none shortened the recovery.
+     - The recovery bench (benches/recovery.sp, signoff's stretch row
+       recovery) reads 15.6 to 44.9 us at the five corners, with 5.8 to
+       43.7 mV above the baseline afterwards. The limit of 10 us is missed at
+       every corner. A decay no faster than 2.8 us from 16 pC to the 5 fC that
+       leaves the CSA within 1% of its swing already takes 22.6 us, so the
+       two figures of the plan conflict. tests/servo_faults.test keeps
+       servo-no-hold as a listed miss, because the CSA has no hold.
    * - 18
      - Leakage of a hole-collecting electrode flows into IN with the signal's
        sign, and a source-only slow path saturates once it exceeds the base
@@ -253,10 +268,10 @@ to the specification.
      - Push-pull slow path, a weak-inversion PMOS source and NMOS sink.
      - The slow path is push-pull: a degenerated PMOS source, and a sink that
        takes over, mirrored 25 times, when the source carries less than 48 nA.
-       leakage_sensitivity reads 0.785 to 0.853 mV/fC with 1 uA at the five corners
+       leakage_sensitivity reads 0.760 to 0.823 mV/fC with 1 uA at the five corners
        (``signoff sim signoff/frontend.toml leakage --schematic`` at the five
-       corners, the worst at ss_cold). At ff_cold the sink's largest current, about
-       0.96 uA, is barely above the 0.9 uA that 1 uA of leakage less the base
+       corners, the worst at ss_cold). At ff_cold the sink carries about
+       0.91 uA with 1 uA of leakage, barely above the 0.9 uA that 1 uA of leakage less the base
        current needs, and with a further nodeset on the sink's gate the operating
        point settled in a second state that read 0.03 mV/fC. Not built yet: a
        margin on the sink's range at ff_cold.
@@ -297,8 +312,9 @@ what covers them there. The shaper and the bias are not built yet.
      - 300 to 450 uA in Q1 and Q2 with a load budget of 2.5 to 3.5 pF, the
        point chosen in the sizing report with the base-current noise.
      - Q1 and Q2 carry about 400 uA together at ss_hot (Q1 two devices of Nx 4,
-       Q2 one). rise_time is met on the schematic, worst 4.39 ns at ss_cold and
-       under 4.1 ns at ss_hot (``signoff run signoff/frontend.toml`` on the CSA schematic). tests/csa.test holds the 45 fC rise at tt
+       Q2 one). rise_time is met on the schematic, worst 4.16 ns at ss_cold and
+       4.10 ns at ss_hot (``signoff sim signoff/frontend.toml charge
+       --schematic`` at the five corners). tests/csa.test holds the 45 fC rise at tt
        to the plan's loop time constant from AC runs at the operating point.
        The load budget against the current is in the sizing report.
    * - 21
@@ -329,11 +345,15 @@ what covers them there. The shaper and the bias are not built yet.
        microseconds after POR.
      - binding: enable_settle, ramp_fast, enable_sensitivity,
        ramp_sensitivity
-     - The integrator gets a start-up transconductance of its own, sized at
-       ff_cold, and the fast path runs at about 100 times its gain during
-       the window.
-     - Not built yet: the start-up run and the enable and ramp benches
-       started from VSS at the five corners.
+     - The integrator gets a start-up pair of its own, 400 to 15000 times
+       gm_i, with a resistor in series with its capacitor for damping, and
+       the fast path's start-up pair runs at about 100 times gm_f. The
+       integrator's pair outlasts the fast path's and fades out.
+     - The start-up run at the five corners (``make startup``), and
+       tests/servo_faults.test: a copy without the start-up gains and a copy
+       with both paths boosted by 40 must each miss the 2 us limit at
+       ff_cold, where the CSA itself settles inside it. Not built yet: the
+       enable and ramp benches.
    * - 24
      - The floating wells' junction to substrate is in no simulated netlist,
        so 0.5 to 0.8 pF of CSA load is invisible to rise_time.

@@ -10,6 +10,14 @@ namespace eval sizing::circuit {
     variable load 1.5e-12
     # the operating point does not always converge at ff_hot without it
     variable nodeset {in 0.72 csa 0.72}
+    # sweep rest's nets and the same nets of the channel
+    variable rest_nodes {
+        in in csa csa copy xdut.xcsa.copy von xdut.xcsa.von vbl xdut.xcsa.vbl fold xdut.xcsa.fold vc xdut.xcsa.vc
+    }
+    variable options {
+        "* the servo's nA currents at -40 C are too small beside the default gmin of 1e-12 S, so ss_cold's operating point has no solution without this"
+        ".options gmin=1e-15"
+    }
     # 1 ns of charge: 100 ps edges and a 0.9 ns flat top, because 20 ps edges stop the
     # transient at ff_cold
     variable start 10e-9
@@ -146,9 +154,15 @@ proc sizing::circuit::has_node {lines name node} {
 
 # Deck
 
-# The bench: supplies, bias ports by the T/R law, detector, load, nodesets and the channel.
-# The channel's VDD pin is fed through Vpin, so its current is i(vpin).
-proc sizing::circuit::drive {} {
+# The bench: supplies, bias ports by the T/R law, detector, load, nodesets and the channel. With
+# a CONTEXT the nodesets are sweep rest's operating point at its corner, because from in and csa
+# alone the operating point of the servo's copy had no solution at ss_cold. Sweep startup keeps
+# the plain nodesets, because with these its transients stopped at the first step at ff_cold.
+# The bias ports draw from their own supply Vbias, so that VDD carries the channel's pin alone.
+# A 0 V source in series with the pin instead left the operating point at tt without a solution.
+proc sizing::circuit::drive {{context ""}} {
+    variable options
+    variable rest_nodes
     variable bias
     variable vnw
     variable detector
@@ -165,20 +179,28 @@ proc sizing::circuit::drive {} {
         lappend parameters ${port}_hot=[format %g $value]
     }
     set lines [list ".param [join $parameters] vnw=$vnw" "" "* supplies and controls" \
-        "VDD vdd 0 {vdd}" "Vpin vdd vdd_pin 0" "Vrst rst 0 0" "Vpor por 0 0" "Vnw vnw 0 {vnw}" "" \
+        "VDD vdd 0 {vdd}" "Vbias vdd_bias 0 {vdd}" "Vrst rst 0 0" "Vpor por 0 0" "Vnw vnw 0 {vnw}" "" \
         "* bias ports, T/R law of the beta multiplier"]
     dict for {port value} $bias {
-        lappend lines "B$port vdd $port I = ${port}_hot*(temper+273.15)/$kelvin*$sheet/rsh_rppd"
+        lappend lines "B$port vdd_bias $port I = ${port}_hot*(temper+273.15)/$kelvin*$sheet/rsh_rppd"
     }
     lappend lines "" "* detector, charge (set per run) and the shaper's stand-in" \
         "Cdet in 0 [format %g $detector]" \
         "Iq 0 in PULSE(0 0 [format %g $start] [format %g $edge] [format %g $edge] [format %g $flat] 1)" \
         "Cd csa 0 [format %g $load]" ""
     set values {}
-    dict for {node value} $nodeset {
-        lappend values "v($node)=$value"
+    if {$context eq ""} {
+        dict for {node value} $nodeset {
+            lappend values "v($node)=$value"
+        }
+    } else {
+        sizing::load rest
+        set levels [rest_levels $context $sizing::rest::names]
+        dict for {name node} $rest_nodes {
+            lappend values "v($node)=[format %.6g [dict get $levels $name]]"
+        }
     }
-    lappend lines ".nodeset [join $values]" "Xdut in csa vdd_pin 0 rst por vnw [join [dict keys $bias]] frontend"
+    lappend lines ".nodeset [join $values]" {*}$options "Xdut in csa vdd 0 rst por vnw [join [dict keys $bias]] frontend"
     return $lines
 }
 

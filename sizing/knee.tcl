@@ -48,9 +48,9 @@ proc sizing::knee::deck {context} {
     variable charges
     variable names
     lassign [scaled [sizing::circuit::lines]] lines length
-    # At ff_hot the 0.35 V point's operating point did not converge at ngspice's default gmin of
-    # 1e-12 S, with gmin or source stepping, and it does at 1e-15 S.
-    set elements [list ".param knee_scale=1" ".options gmin=1e-15" {*}[sizing::circuit::drive]]
+    # The drive's gmin of 1e-15 S is needed here at ff_hot too, where the 0.35 V point's operating
+    # point did not converge at the default 1e-12 S, with gmin or source stepping.
+    set elements [list ".param knee_scale=1" {*}[sizing::circuit::drive]]
     set control [list "op" {*}[sizing::circuit::law] \
         "let knee = v(xdut.xcsa.vbl) - v(xdut.xcsa.von)" "echo knee > knee_drawn.txt" {echo $&knee >> knee_drawn.txt} \
         {set drawn = "$&knee"} "destroy all" "echo [join $names] > knee.txt"]

@@ -15,6 +15,7 @@ namespace eval sizing::load {
     variable groups {
         xarray_mid arrays xarray_low arrays xinput collector xcascode cascode xsink sink
         xservo_pair servo xintegrator_pair servo xrst_gate reset xpor_gate reset
+        xfast_boost_pair startup xintegrator_boost_pair startup xlarge startup xhold startup
     }
     variable titles {
         arrays_channel "Arrays, gate to channel (overlap and intrinsic, at the operating point)"
@@ -24,6 +25,7 @@ namespace eval sizing::load {
         sink "Sink's drains"
         servo "Gates of the servo pairs"
         reset "Reset gates"
+        startup "Gates of the start-up pairs and of the large-signal device"
         other "Other instances on CSA"
         cd "Cd, the bench's stand-in"
         junction "Wells' junction to substrate, through the gate to well"
@@ -119,7 +121,7 @@ proc sizing::load::deck {context} {
     }
 
     set elements [list ".param [join $parameters] vnw=$sizing::circuit::vnw" "" "* supplies and controls" \
-        "VDD vdd 0 {vdd}" "Vrst rst 0 0" "Vpor por 0 0" "Vnw vnw 0 {vnw}"]
+        "VDD vdd 0 {vdd}" "Vrst rst 0 0" "Vpor por 0 0" "Vnw vnw 0 {vnw}" "" {*}$sizing::circuit::options]
     lappend elements "" "* two open copies, IN, CSA and $held held at the channel's operating point from sweep rest, CSA driven at AC"
     foreach variant $variants {
         set cell [expr {$variant eq "plain" ? "csa_probe" : "csa_junction"}]
@@ -255,7 +257,7 @@ proc sizing::load::read {folder context} {
     set figures [dict create]
     foreach frequency $frequencies {
         set parts [dict create]
-        foreach name {arrays_channel arrays_well collector cascode sink servo reset other} {
+        foreach name {arrays_channel arrays_well collector cascode sink servo reset startup other} {
             dict set parts $name 0.0
         }
         set members [dict create]
@@ -333,7 +335,7 @@ proc sizing::load::section {results contexts report} {
     lappend lines "| Group | Instances | [join [lmap column $columns {format "%s, %g MHz (fF)" [lindex $column 0] [expr {[lindex $column 1] / 1e6}]}] { | }] |"
     lappend lines "|---|---|[string repeat ---| [llength $columns]]"
     set members [dict get $results [lindex $shown 0] members]
-    foreach name {arrays_channel arrays_well collector cascode sink servo reset other cd junction} {
+    foreach name {arrays_channel arrays_well collector cascode sink servo reset startup other cd junction} {
         set values {}
         set present 0
         foreach column $columns {

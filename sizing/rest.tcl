@@ -41,7 +41,7 @@ proc sizing::rest::deck {context} {
         "let in = v(in)" "let copy = v(xdut.xcsa.copy)" "let von = v(xdut.xcsa.von)" "let vbl = v(xdut.xcsa.vbl)" \
         "let csa = v(csa)" "let fold = v(xdut.xcsa.fold)" "let vc = v(xdut.xcsa.$output)" \
         "let unit = ([sizing::circuit::device_sum $lines {*}$replica {x[ab][0-9]+} n nsg13_lv_pmos ids]) / $units" \
-        "let total = -i(vdd)" "let pin = i(vpin)" "let port = total - pin" \
+        "let pin = -i(vdd)" "let port = -i(vbias)" "let total = pin + port" \
         "let q1 = [sizing::circuit::device_sum $lines {*}$input {xqa[0-9]+} q qnpn13g2 ic]" \
         "let q2 = [sizing::circuit::device_sum $lines {*}$input {xqb[0-9]+} q qnpn13g2 ic]" \
         "let base = [sizing::circuit::device_sum $lines {*}$input {xq[ab][0-9]+} q qnpn13g2 ib]" \

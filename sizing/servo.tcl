@@ -3,9 +3,10 @@
 source [file join $sizing::root sizing circuit.tcl]
 
 namespace eval sizing::servo {
-    variable fast {xservo_pair xservo_load}
+    # the fast path with its start-up pair, which is off at rest
+    variable fast {xservo_pair xservo_load xfast_boost_pair xfast_boost_load}
     variable slow {xpush xpull}
-    variable fast_input xservo_pair
+    variable fast_inputs {xservo_pair xfast_boost_pair}
     variable output vc
     # Each gain is the ratio of two small-signal quantities at the operating point, from an AC
     # analysis at a frequency far below every pole, driven in turn at the fast path's input against
@@ -23,13 +24,15 @@ namespace eval sizing::servo {
 proc sizing::servo::copy {lines} {
     variable fast
     variable slow
-    variable fast_input
+    variable fast_inputs
     variable output
     if {![sizing::circuit::has_node $lines csa $output]} {
         sizing::fail "csa has no net $output"
     }
     set extra [list "* servo probes"]
-    set lines [sizing::circuit::reroute $lines csa $fast_input CSA servo_gate]
+    foreach name $fast_inputs {
+        set lines [sizing::circuit::reroute $lines csa $name CSA servo_gate]
+    }
     foreach name [concat $fast $slow] {
         set lines [sizing::circuit::reroute $lines csa $name IN in_$name]
         lappend extra "Vprobe_$name IN in_$name 0"
@@ -42,20 +45,32 @@ proc sizing::servo::netlists {context} {
 }
 
 proc sizing::servo::deck {context} {
+    variable charge
+    set elements [sizing::circuit::drive $context]
+    lappend elements "" {*}[drives]
+    set control [ac_control servo.txt vbl]
+    lappend control {*}[sizing::circuit::transient $charge servo_45.txt] {*}[sizing::circuit::law]
+    return [sizing::circuit::deck "PAMPA sizing: the servo's transconductances, T and tau_i" \
+        [list [file join [dict get $context folder] servo.spice]] $elements $control]
+}
+
+proc sizing::servo::drives {} {
+    variable output
+    return [list "* AC drives: the fast path's input against CSA, a current into IN and one into the integrator's output" \
+        "Vservo_offset xdut.xcsa.servo_gate csa DC 0 AC 0" "Iin_step 0 in DC 0 AC 0" "Iservo_output 0 xdut.xcsa.$output DC 0 AC 0"]
+}
+
+# One AC analysis for each drive into FILE, with the error taken as CSA less the net TARGET
+proc sizing::servo::ac_control {file target} {
     variable fast
     variable slow
     variable output
     variable frequency
     variable drives
-    variable charge
     variable names
-    set elements [sizing::circuit::drive]
-    lappend elements "" "* AC drives: the fast path's input against CSA, a current into IN and one into the integrator's output" \
-        "Vservo_offset xdut.xcsa.servo_gate csa DC 0 AC 0" "Iin_step 0 in DC 0 AC 0" "Iservo_output 0 xdut.xcsa.$output DC 0 AC 0"
-
     set into [lmap name $fast {string cat "i(v.xdut.xcsa.vprobe_" $name ")"}]
     set from [lmap name $slow {string cat "i(v.xdut.xcsa.vprobe_" $name ")"}]
-    set control [list "echo [join $names] > servo.txt"]
+    set control [list "echo [join $names] > $file"]
     set index 0
     dict for {drive source} $drives {
         incr index
@@ -64,16 +79,17 @@ proc sizing::servo::deck {context} {
         }
         lappend control "ac lin 1 [format %g $frequency] [format %g $frequency]" "let drive = $index" \
             "let fast = -([join $into { + }])" "let drive_v = v(xdut.xcsa.servo_gate) - v(xdut.xcsa.vbl)" \
-            "let slow = -([join $from { + }])" "let output_v = v(xdut.xcsa.$output)" "let error = v(csa) - v(xdut.xcsa.vbl)"
+            "let slow = -([join $from { + }])" "let output_v = v(xdut.xcsa.$output)" "let error = v(csa) - v(xdut.xcsa.$target)"
         foreach {name vector} {fast fast drive drive_v slow slow output output_v error error} {
             lappend control "let ${name}_re = real($vector)" "let ${name}_im = imag($vector)"
         }
-        lappend control "echo [join [lmap name $names {string cat {$&} $name}]] >> servo.txt"
+        lappend control "echo [join [lmap name $names {string cat {$&} $name}]] >> $file"
         lappend control "destroy all"
     }
-    lappend control {*}[sizing::circuit::transient $charge servo_45.txt] {*}[sizing::circuit::law]
-    return [sizing::circuit::deck "PAMPA sizing: the servo's transconductances, T and tau_i" \
-        [list [file join [dict get $context folder] servo.spice]] $elements $control]
+    foreach other [dict values $drives] {
+        lappend control "alter @$other\[acmag\] = 0"
+    }
+    return $control
 }
 
 # The complex ratio Y/X of one drive's row, failing when it is not real within the phase limit
@@ -97,10 +113,10 @@ proc sizing::servo::ratio {path row y x} {
 
 # Each gain, with the sign that opposes the error: gm_f is fast/drive, gm_s is -slow/vc and gm_i
 # is the current into vc over the error
-proc sizing::servo::gains {folder} {
+proc sizing::servo::gains {folder {file servo.txt}} {
     variable names
     variable drives
-    set path [file join $folder servo.txt]
+    set path [file join $folder $file]
     set rows [sizing::table $path $names]
     if {[llength $rows] != [dict size $drives]} {
         sizing::fail "$path has [llength $rows] drives, not [dict size $drives]"
@@ -175,7 +191,7 @@ proc sizing::servo::section {results contexts report} {
     variable phase
     set lines {}
     lappend lines "## Servo (sweeps servo and mim)" ""
-    lappend lines [format "The gains are small-signal ratios at the operating point of a copy of the netlist in the run folder, from AC analyses at %g mHz, far below every pole of the loop, so each is the slope of a small DC step. Each ratio must be real within %g of its size. gm_f is the fast path's current into IN (the servo pair's drain and its load mirror's output, both through 0 V probes) over its CSA input less vbl, with that input driven against the CSA by a source in series. gm_s is the slow path's current into IN (push and pull) over vc, with a current driven into IN, so it includes the push source's degeneration. gm_i is a current driven into vc over the CSA - vbl that the integrator needs to take it. C_i is an AC measurement of the integrator's MIM array alone (sweep mim), and C_rest is one over the 45 fC sensitivity of a transient. Then T = C_rest/gm_f and tau_i = C_i gm_f/(gm_s gm_i). T must be at least %.1f us and tau_i at least %g T at every corner." \
+    lappend lines [format "The gains are small-signal ratios at the operating point of a copy of the netlist in the run folder, from AC analyses at %g mHz, far below every pole of the loop, so each is the slope of a small DC step. Each ratio must be real within %g of its size. gm_f is the fast path's current into IN (the servo pair's drain and its load mirror's output, and the same of the start-up pair, which is off at rest, each through a 0 V probe) over its CSA input less vbl, with the CSA inputs of both pairs driven against the CSA by a source in series. gm_s is the slow path's current into IN (push and pull) over vc, with a current driven into IN, so it includes the push source's degeneration. gm_i is a current driven into vc over the CSA - vbl that the integrator needs to take it. C_i is an AC measurement of the integrator's MIM array alone (sweep mim), and C_rest is one over the 45 fC sensitivity of a transient. Then T = C_rest/gm_f and tau_i = C_i gm_f/(gm_s gm_i). T must be at least %.1f us and tau_i at least %g T at every corner." \
         [expr {$frequency * 1e3}] $phase [expr {[dict get $limits T] * 1e6}] [dict get $limits ratio]]
     lappend lines ""
     lappend lines "| Corner | gm_f (nS) | 45 fC sensitivity (mV/fC) | C_rest (pF) | T (us) | gm_s (uS) | gm_i (nS) | C_i (pF) | tau_i (us) | tau_i/T | T limit | tau_i limit |"

@@ -1,8 +1,8 @@
 # CSA sizing sweeps, one ngspice run per sweep and corner, and their report
 
 SIZING_SWEEPS := npn fold moscap
-SIZING_CSA_SWEEPS := rest knee load servo mim decay
-SIZING_SECTIONS := $(SIZING_SWEEPS) rest knee load mim servo decay timing devices
+SIZING_CSA_SWEEPS := rest knee load servo mim decay startup
+SIZING_SECTIONS := $(SIZING_SWEEPS) rest knee load mim servo startup decay timing devices
 SIZING_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SIZING_COMMON := sizing/sizing.tcl sizing/run.tcl benches/runs.tcl primitives/lib/params.tcl signoff/frontend.limits.toml
 SIZING_SETS := primitives/pmos_mirror.sets primitives/cc_pair.sets primitives/nmos_mirror.sets primitives/moscap_array.sets
@@ -19,8 +19,11 @@ build/sizing/$(1)/%/done: sizing/$(1).tcl $(SIZING_COMMON) $(SIZING_SETS) $(2)
 	$(TCLSH) sizing/run.tcl $(1) $$* build/sizing/$(1)/$$*
 endef
 $(foreach sweep,$(SIZING_SWEEPS),$(eval $(call sizing_rule,$(sweep))))
-$(foreach sweep,$(filter-out load,$(SIZING_CSA_SWEEPS)),$(eval $(call sizing_rule,$(sweep),$(SIZING_CSA))))
-# the open copies of sweep load are held at sweep rest's operating point
+$(foreach sweep,$(filter-out load servo startup,$(SIZING_CSA_SWEEPS)),$(eval $(call sizing_rule,$(sweep),$(SIZING_CSA))))
+# the open copies of sweep load are held at sweep rest's operating point, and sweep servo starts
+# from it
+$(eval $(call sizing_rule,servo,$(SIZING_CSA) sizing/rest.tcl build/sizing/rest/%/done))
+$(eval $(call sizing_rule,startup,$(SIZING_CSA) sizing/servo.tcl))
 $(eval $(call sizing_rule,load,$(SIZING_CSA) sizing/rest.tcl checks/well_junction.tcl checks/ringcheck.tcl build/sizing/rest/%/done))
 
 # timed alone: it waits for every other sizing run, so none of ours shares the machine with it

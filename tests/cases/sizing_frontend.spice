@@ -42,9 +42,22 @@ Xarray_low CSA IN well_low moscap_array_t
 Xservo_pair IN vbl servo_load CSA servo_tail VSS cc_pair_t
 Xservo_load servo_load IN VDD nmos_mirror_t
 Xintegrator_pair vc CSA integrator_load vbl integrator_tail VSS cc_pair_t
-Xintegrator_cap vc VDD VDD cmim_array_t
+Xintegrator_cap vci VDD VDD cmim_array_t
+Xzero vc zero_tap vci VSS rppd_string_t
 Xpush IN vc pull_sense vc push_source VDD cc_pair_t
 Xpull pull_drive IN VSS nmos_mirror_t
+Xreset_pull idle RST idle POR VSS VSS cc_pair_t
+Xwindow_sink window window_tap VSS VSS rppd_string_t
+Xfast_buffer window fast VSS nmos_mirror_t
+Xwell_mid VNW well_mid fast VDD VSS VSS cc_pair_t
+Xwell_low VNW well_low fast VDD VSS VSS cc_pair_t
+Xfast_boost_pair IN vbl fast_boost_load CSA fast_boost_tail VSS cc_pair_t
+Xfast_boost_load fast_boost_load IN VDD nmos_mirror_t
+Xintegrator_switch window integrator_boost_tail VSS nmos_mirror_t
+Xintegrator_boost_pair vc CSA integrator_boost_load target integrator_boost_tail VSS cc_pair_t
+Xtarget_window vbl target idle VDD VDD VSS cc_pair_t
+Xlarge ls_drain CSA ls_drain CSA IN well_mid cc_pair_t
+Xhold integrator_tail CSA integrator_tail CSA IN well_mid cc_pair_t
 .ends csa
 
 .subckt frontend IN CSA VDD VSS RST POR VNW IBF IBR IBS IBI

@@ -251,13 +251,24 @@ Every group reads high. The extracted netlist holds about 0.7 to 1.6 fF a unit b
 
 ## The CSA (release 2, on schematic)
 
-The CSA is drawn as a netlist, frontend/csa.spice, whose every device is an instance of a primitive cell built from the channel's own parameter sets (the sets named csa_ROLE in primitives/FAMILY.sets). frontend/frontend.spice wraps it as the channel cell frontend, and `make schematic` writes build/frontend/frontend.spice with the primitive netlists that it calls (frontend/schematic.tcl). The 31 channel cells are built, signed off and checked with the library: signoff's drc, lvs and pex in signoff/primitives.toml, the kit's KLayout LVS (`make klvs`) and the ring check (each family's .rings file lists their rings).
+The CSA is drawn as a netlist, frontend/csa.spice, whose every device is an instance of a primitive cell built from the channel's own parameter sets (the sets named csa_ROLE in primitives/FAMILY.sets). frontend/frontend.spice wraps it as the channel cell frontend, and `make schematic` writes build/frontend/frontend.spice with the primitive netlists that it calls (frontend/schematic.tcl). The 47 channel cells are built, signed off and checked with the library: signoff's drc, lvs and pex in signoff/primitives.toml, the kit's KLayout LVS (`make klvs`) and the ring check (each family's .rings file lists their rings).
 
 A positive charge at IN lowers the CSA output. Q1 (two npn13G2 of four emitters) folds into a PMOS cascode that ends on the output, and Q2 (one device of four emitters, the same base) pulls the output directly. A PMOS mirror sources the fold, an NMOS mirror sinks the output, and both are fed from IBF, together with the cascode's bias diode. The feedback is two MOS-capacitor arrays of 18 units of W 20 um and L 10 um each, with no cap_cmim, because the arrays' overlap and junctions already give a rest capacitance of about 1.14 pF. Each array's n-well floats at signal speed: an off-biased long PMOS (csa_bleed, gate at V_BL) holds it at VNW, and transmission gates tie it to VNW while RST or POR is high. Two more gates short IN to the output on RST or POR.
 
 The baseline V_BL is built from a copy of IN (a diode-connected npn13G2 at 8 to 10 uA), the inversion onset of a replica of the array unit (eight units at 2 uA, so 250 nA a unit, its well at VNW) below it, and the knee distance above that: 2 uA from IBR through a 14-segment rppd string. The knee therefore follows T, from 0.24 V at -40 C to 0.43 V at 85 C, which keeps the arrays the same number of weak-inversion slopes from their onset at every corner. A knee of 12 segments left 97 fC at 0.711 mV/fC at ss_cold (a scratch run, not committed).
 
-The servo has the fast path and the push-pull slow path. The fast path is an NMOS pair with a mirror load (tail 24 nA from IBS) whose output current into IN follows the CSA output against V_BL. The slow path integrates the same error on a 19 pF MIM (cmim_array_csa_integrator_cap, 25 units) with a 2 nA pair from IBI, and its output drives a PMOS source into IN through a 47 kOhm rppd degeneration. A copy of that PMOS's current is compared with 48 nA from IBS, and when the source carries less than that the difference, mirrored 25 times, sinks current from IN. Only one of the two carries current at a time, and the sink takes over when the detector leaks more than the base current. The integrator's capacitor is a MIM, not a MOS capacitor, because a MOS capacitor's gate leakage at this bias is comparable to the integrator's 1 nA a side.
+The servo has the fast path and the push-pull slow path. The fast path is an NMOS pair with a mirror load (tail 24 nA from IBS) whose output current into IN follows the CSA output against V_BL. The slow path integrates the same error on a 19 pF MIM (cmim_array_csa_integrator_cap, 25 units, with a 6 kOhm rppd string in series) with a 2 nA pair from IBI, and its output drives a PMOS source into IN through a 47 kOhm rppd degeneration. A copy of that PMOS's current is compared with 48 nA from IBS, and when the source carries less than that the difference, mirrored 25 times, sinks current from IN. Only one of the two carries current at a time, and the sink takes over when the detector leaks more than the base current. The integrator's capacitor is a MIM, not a MOS capacitor, because a MOS capacitor's gate leakage at this bias is comparable to the integrator's 1 nA a side.
+
+### Servo: start-up and large charges
+
+A large charge is taken off by a third path, Xlarge: a PMOS with its gate on the CSA output, its source on IN and its well on the CSA output, so that it sees the gate and channel voltages of the arrays and the forward bias that their floating wells take as the CSA falls. It conducts only once the arrays invert, outside the high-gain range, and its current grows with the excursion up to the 5 uA (ss_hot) that Xlimit, a copy of the fold reference, allows. 16 pC over 2.8 us is 5.7 uA.
+
+The start-up gain is timed by our own RC. RST or POR holds the node window at VDD, and afterwards it discharges through a 20-segment rppd string into a 16-unit MIM. Three things run while it falls:
+- The array wells stay tied to VNW and the fast path's start-up pair (Xfast_boost_pair, 2.5 uA tail, about 100 times gm_f) runs until window falls to about 0.75 V (signal fast), 0.7 to 1.2 us after POR falls.
+- The integrator's start-up pair (Xintegrator_boost_pair, about 120 uA of tail, 400 to 15000 times gm_i) runs during the reset and fades out as window falls through its tail switch's threshold, about 1.2 us after fast. It outlasts the fast pair so that it takes over that pair's current, which would otherwise leave the integrator tens of nanoamps off its level, and its fading tail leaves no step on V_BL. The 6 kOhm string in series with the MIM gives this integrator a proportional term, which damps the start-up loop without a fast path whose offset the integrator would later have to undo.
+- During the reset itself the start-up pair's target is IN instead of V_BL (Xtarget_reset, Xtarget_window), so it sets the push-pull pair to the current that leaves nothing through the reset gates. A long RST therefore does not wind it up.
+
+The start-up run (checks/startup.tcl, `make startup`) stands in for the enable bench until the bias exists. It starts the integrator's capacitor and the array wells at VSS, drives POR high from t = 0 to 0.5 us (and, in a second scenario, RST high for 100 us), and measures the CSA's settling into a 1% band around its operating point over a 22 us window, the sensitivity to 97 fC injected 2 us after the event, and the distance to the rails for 16 pC at the same time. Its limits are the enable rows' (2 us, 0.70 to 1.0 mV/fC, 100 mV). The recovery bench (benches/recovery.sp, the stretch row recovery) puts 16 pC into IN from the operating point and prints the time until the CSA is back within 1% of its swing and the largest excursion above the baseline afterwards.
 
 | Port | Function | Bench drive (value at ss_hot) |
 |---|---|---|
@@ -273,26 +284,44 @@ The servo has the fast path and the push-pull slow path. The fast path is an NMO
 
 The bias ports stand in for the bias block. Each bench drives them with the beta multiplier's T/R law: the ss_hot value times T/358.15 K times 286 over the corner's rppd sheet resistance (rsh_rppd of the kit's corner library), so ff_hot carries 1.22 times the ss_hot current and ss_cold 0.65 times.
 
-The sizing report, sizing/csa.md (`make sizing`), gives every sweep behind these choices at the five corners: Q1 and Q2, the fold's headroom, one array unit's capacitances, the replica and the knee distance with its sweep, the load budget, the servo's T and tau_i, the wall time of one transient and the table of every device.
+The sizing report, sizing/csa.md (`make sizing`), gives every sweep behind these choices at the five corners: Q1 and Q2, the fold's headroom, one array unit's capacitances, the replica and the knee distance with its sweep, the load budget, the servo's T and tau_i, the wall time of one transient and the table of every device. The report in the repository is still the one of the CSA before its start-up gains and large-signal path. `make sizing` now has a sweep startup for these (start-up gains, roots, window, the loop from VSS, the injected charge and a settling time against a hand calculation), but it does not run to the end: the start-up transient at ff_hot crawls on 0.1 ps steps, and at tt the held start-up loop settles in 100.2 ns against 37.5 ns by hand, a ratio of 2.67, so the report stops there.
 
 ### Results on the schematic
 
-`signoff run signoff/frontend.toml` ends in SIGNOFF OPEN, and every CSA row is met on the schematic at the five corners (the run before this README's commit, with the decks as committed).
+The figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for the charge, leakage and recovery benches at the five corners, on the netlist of this commit. `signoff run signoff/frontend.toml` ends in SIGNOFF OPEN, and every CSA row is met on the schematic.
 
 | Row | Figure | Worst | Target of the design |
 |---|---|---|---|
-| sensitivity | 0.787 to 0.862 mV/fC at 45, 66 and 97 fC | 0.787 at ss_cold | 0.75 to 0.95 |
+| sensitivity | 0.764 to 0.831 mV/fC at 45, 66 and 97 fC | 0.764 at ss_cold | 0.75 to 0.95 |
 | csa_rising | 0 steps that do not rise | | |
-| csa_rails | 176.7 to 302.6 mV | 176.7 mV at ss_hot | 130 mV |
-| rise_time | 1.27 to 4.39 ns over the 17 charges | 4.39 ns at ss_cold | 8 ns |
+| csa_rails | 182.4 to 305.7 mV | 182.4 mV at ss_hot | 130 mV |
+| rise_time | 1.21 to 4.16 ns over the 17 charges | 4.16 ns at ss_cold | 8 ns |
 | vce_charge | 0.91 to 1.24 V | 1.24 V at ff_cold | |
-| leakage_sensitivity (stretch) | 0.785 to 0.853 mV/fC | 0.785 at ss_cold | |
-| mid_slope (stretch) | 58.3 (ss_cold) to 82.2 (ss_hot) mV/pC | | |
-| low_slope (stretch) | 10.2 (ss_cold) to 12.6 (ff_hot) mV/pC | | |
+| leakage_sensitivity (stretch) | 0.760 to 0.823 mV/fC | 0.760 at ss_cold | |
+| mid_slope (stretch) | 59.9 (ss_cold) to 86.2 (ss_hot) mV/pC | | |
+| low_slope (stretch) | 9.88 (ss_cold) to 12.5 (ff_hot) mV/pC | | |
+| recovery (stretch) | 15.6 (ff_hot) to 44.9 (ff_cold) us, 5.8 to 43.7 mV above the baseline afterwards | 44.9 us at ff_cold | 10 us |
 
-The leakage figures come from `signoff sim signoff/frontend.toml leakage --schematic` at the five corners. Every figure sits inside the design's target, not only the limit. The rows stay on the open list until the channel is laid out, and the OUT rows until the shaper exists.
+The rows stay on the open list until the channel is laid out, and the OUT rows until the shaper exists.
 
-Two weaknesses stand. The non-quasi-static rerun (`make nqs`) takes the lowest level at 16 pC from 176.7 to 96.5 mV at ss_hot and from 230.0 to 130.2 mV at tt, 80 to 100 mV rather than the 30 mV that the plan allows, and the 969 fC step overshoots by 27.7% against 6 to 7%. The units of L 10 um fill their channel too slowly for the CSA's fall, and shorter units would raise the rest capacitance past the sensitivity window, so the rerun misses and unbuilt:study-nqs stays on the open list with these figures. checks/nqs_gate.tcl lets `make nqs` pass only on that miss, while the row stands. Second, at ff_cold the sink of the slow path reaches about 0.96 uA, just over the 0.9 uA that 1 uA of leakage less the base current needs. The sizing report shows more misses against the plan's sizing targets, which no row binds yet. The fast path's T is 1.46 to 3.40 us, under 2.8 us at tt, ff_cold and ff_hot, and tau_i is 3.6 to 20.8 times T, under 10 T at four corners (sweeps servo and mim); the fit to a 45 fC decay at tt gives T 0.93 times the sweep's. The integrator's gm comes out well above its tail current's weak-inversion figure at ff_hot, and the servo needs its own rework, which the next issue on the servo takes up. The CSA node carries 4.32 pF at ss_hot, over the 3.26 pF that the plan's budget allows at 414 uA in Q1 and Q2, although the 45 fC rise there is 4.28 ns. The channel draws 1.305 times its ss_hot current at ff_hot rather than 1.22, because the mirrors' ratios grow with the fast corner's drain voltages; the CSA alone draws 0.746 mA there. Finally, both arrays have the same units and the same well bias, so they invert together and the response has two slopes rather than the plan's three; mid_slope and low_slope are printed, but no row binds them.
+The start-up run (`make startup`, 38 minutes with three corners at a time) at the five corners, with the integrator's capacitor and the wells from VSS. POR is high from 0 to 0.5 us, and RST is held for 100 us and then released. Settling is from POR rising or RST falling, and 22.0 us is the whole window.
+
+| Corner | POR: settling (us) | POR: 97 fC (mV/fC) | POR: 16 pC rails (mV) | RST: settling (us) | RST: 97 fC (mV/fC) | RST: 16 pC rails (mV) |
+|---|---|---|---|---|---|---|
+| tt | 22.0 | 0.802 | 231.6 | 22.0 | 0.810 | 231.5 |
+| ss_hot | 14.0 | 0.758 | transient stopped | 13.8 | 0.780 | 176.5 |
+| ss_cold | 9.59 | 0.648 | 222.5 | 22.0 | 0.666 | 223.2 |
+| ff_cold | 1.55 | 0.826 | 304.0 | 1.04 | 0.829 | 304.0 |
+| ff_hot | 1.64 | 0.802 | 246.3 | 1.15 | 0.809 | 246.5 |
+
+Weaknesses stand beside these figures.
+- The start-up run meets its 2 us limit only at ff_cold and ff_hot, and 97 fC reads under 0.70 mV/fC at ss_cold because the CSA is still moving 2 us after the event. At ss_hot the 16 pC transient after POR stops with "timestep too small". Where it misses, the CSA comes back to within a few millivolts after the start-up gains end but then drifts 10 to 45 mV from its operating point for several microseconds, because the integrator's start-up pair balances the CSA a few millivolts away from where the normal integrator does, and the normal loop takes that difference up only with tau_i.
+- Recovery after 16 pC takes 15.6 to 44.9 us against the stretch limit of 10 us. The plan limits the large-signal path to a 2.8 us decay of the charge, and from 16 pC to the 5 fC that leaves the CSA within 1% of its swing such a decay takes 22.6 us, so the two figures can't both be met. The integrator has no hold. Each hold that we drew either left the operating point without a solution at ss_cold or gave the CSA a second, stuck state with 1 uA of leakage, and none shortened the recovery, so the integrator runs on through a large charge and the CSA comes back through and above its baseline.
+- The switched-off start-up pairs leak. At ff_hot the fast path's start-up pair and its load pass about 150 nA and 3 uS of gain into IN, so the fast path's T there is about 0.27 us (sizing report, sweep servo). A pair parked on the CSA output while off left the operating point without a solution at three corners.
+- The decks run at gmin 1e-15 S. With the default of 1e-12 S the operating point at ss_cold has no solution, because at -40 C the servo's currents are too small beside gmin.
+- The non-quasi-static rerun (`make nqs`) takes the lowest level at 16 pC from 182.4 to 102.8 mV at ss_hot and from 233.6 to 135.7 mV at tt, and the 969 fC step overshoots by 28 to 29% against 7 to 8%. That is 80 to 100 mV rather than the 30 mV that the plan allows, so unbuilt:study-nqs stays on the open list. checks/nqs_gate.tcl lets `make nqs` pass only on that miss, while the row stands.
+- At ff_cold the sink of the slow path reaches about 0.91 uA with 1 uA of leakage, just over the 0.9 uA that the leakage less the base current needs.
+- The CSA node carries more than the plan's load budget at ss_hot (sizing report, sweep load), both arrays have the same units, so the response has two slopes rather than three, and the channel draws about 1.3 times its ss_hot current at ff_hot.
 
 ### Charge and leakage benches
 
