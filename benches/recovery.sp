@@ -37,7 +37,7 @@ Xdut in csa vdd 0 rst por vnw ibf ibr ibs ibi frontend
 .control
 set noinit
 set numdgt = 6
-save v(csa)
+save v(csa) v(vdd)
 
 let start = 10n
 let stop = 60u
@@ -45,6 +45,17 @@ let window_us = (stop - start) / 1u
 * A swing under 1 mV counts as none, because its 1% band is numerical noise and the output
 * would read as back at once.
 let flat = 1m
+
+* Limits of a working CSA. A run outside them reads as the whole window, because an output that
+* sits at a rail can come back into its own 1% band early and pass.
+* V_BL is 0.63 V at its lowest corner (ss_cold), and 0.4 V leaves a wide gap under that.
+let baseline_floor = 0.4
+* V_BL can rise to two PMOS saturation voltages under VDD (about 0.25 V). Within 0.15 V of VDD the
+* PMOS mirror and cascode above the output have left saturation.
+let baseline_headroom = 0.15
+* In normal operation the output stays at least 0.12 V above VSS (the rail margin is 0.1 V), so a
+* lowest level under 0.05 V means the swing has run into VSS.
+let lowest_floor = 0.05
 
 * Steps are capped at 20 ns, which keeps a run near a minute. At tt a 5 ns cap took three times as
 * long and moved the overshoot by 0.03%; the pulse edges stay fine because they are breakpoints.
@@ -74,8 +85,25 @@ else
   let later = time[1, points - 1]
   let last = (now le start) * (later gt start)
   let baseline = mean(v(csa)[0, points - 2] * last) * (points - 1)
+  let supply = mean(v(vdd)[0, points - 2] * last) * (points - 1)
   let lowest = vecmin(v(csa))
   let swing = baseline - lowest
+
+  * working state
+  let working = 1
+  if baseline lt baseline_floor
+    let working = 0
+    echo not working: baseline $&baseline V is under $&baseline_floor V
+  end
+  let baseline_ceiling = supply - baseline_headroom
+  if baseline gt baseline_ceiling
+    let working = 0
+    echo not working: baseline $&baseline V is over $&baseline_ceiling V at $&baseline_headroom V under VDD
+  end
+  if lowest lt lowest_floor
+    let working = 0
+    echo not working: lowest level $&lowest V is under $&lowest_floor V
+  end
 
   * overshoot from the first instant at the lowest point on
   let bottom = v(csa) le lowest
@@ -90,10 +118,10 @@ else
   let cross = (outside gt 0) * (inside le 0) * (later gt start)
   let at = now + (later - now) * outside / (cross * (outside - inside) + 1 - cross)
   let back = vecmax(cross * at)
-  * An output still outside the band at the end, or with no swing, reads as the whole window
-  * rather than as the last time it passed through the band.
+  * An output still outside the band at the end, with no swing or out of its working state,
+  * reads as the whole window rather than as the last time it passed through the band.
   let recovery_us = window_us
-  if (swing ge flat) and (excess[points - 1] le 0) and (back gt start)
+  if (working gt 0) and (swing ge flat) and (excess[points - 1] le 0) and (back gt start)
     let recovery_us = (back - start) / 1u
   end
 

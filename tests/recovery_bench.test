@@ -67,12 +67,25 @@ proc standin {name levels dir} {
     return [list $models [write [file join $dir $name.spice] $text]]
 }
 
-# The deck's figures on a stand-in, one value each, to six digits
-proc recovery {name {levels {}}} {
-    set figures [read_figures [deck::run $::root benches/recovery.sp [list standin $name $levels]] $::counts]
-    dict map {figure values} $figures {
+proc recovery_log {name {levels {}}} {
+    deck::run $::root benches/recovery.sp [list standin $name $levels]
+}
+
+# The figures of a log, one value each, to six digits
+proc figures {log} {
+    dict map {figure values} [read_figures $log $::counts] {
         format %.6g [lindex $values 0]
     }
+}
+
+# The deck's figures on a stand-in
+proc recovery {name {levels {}}} {
+    figures [recovery_log $name $levels]
+}
+
+# What the deck found wrong with the operating point, one line each
+proc complaints {log} {
+    regexp -all -inline -line {^not working: .*$} $log
 }
 
 proc near {value expected share} {
@@ -170,6 +183,55 @@ test recovery-settle-past "an output that ends 1.05% off reads the window, one 0
     list [dict get [recovery shape {first 0.05 settle 0.0105}] recovery_us] \
         [near [dict get [recovery shape {first 0.05 settle 0.0095}] recovery_us] 3.79 1e-4]
 } -result {59.99 1}
+
+# The guard on the working state. The linear stand-in's baseline is its rest level and it swings
+# by 399.88 mV at cf = 40p, or 199.97 mV at 80p, which keeps the lowest level clear of 0.05 V
+# while the baseline is near 0.4 V. VDD is 1.2 V, so the ceiling is 1.05 V.
+test recovery-healthy-quiet "a healthy run says nothing about its working state" -body {
+    complaints [recovery_log linear]
+} -result {}
+
+test recovery-floor-past "a baseline of 0.405 V has a recovery time and one of 0.395 V reads the window" -body {
+    set inside [recovery linear {rest 0.405 cf 80p}]
+    set log [recovery_log linear {rest 0.395 cf 80p}]
+    set past [figures $log]
+    list [near [dict get $inside recovery_us] [hand_recovery 2.106e-6] 0.02] \
+        [dict get $past recovery_us] [near [dict get $past swing_mv] 200 0.001] [complaints $log]
+} -result {1 59.99 1 {{not working: baseline 0.395 V is under 0.4 V}}}
+
+test recovery-ceiling-past "a baseline of 1.045 V has a recovery time and one of 1.055 V reads the window" -body {
+    set inside [recovery linear {rest 1.045}]
+    set log [recovery_log linear {rest 1.055}]
+    list [near [dict get $inside recovery_us] [hand_recovery 2.106e-6] 0.02] \
+        [dict get [figures $log] recovery_us] [complaints $log]
+} -result {1 59.99 {{not working: baseline 1.055 V is over 1.05 V at 0.15 V under VDD}}}
+
+# From 0.455 V the output falls to 55.1 mV, from 0.445 V to 45.1 mV
+test recovery-lowest-past "a lowest level of 55 mV has a recovery time and one of 45 mV reads the window" -body {
+    set inside [recovery linear {rest 0.455}]
+    set log [recovery_log linear {rest 0.445}]
+    set past [figures $log]
+    list [near [dict get $inside recovery_us] [hand_recovery 2.106e-6] 0.02] \
+        [near [dict get $inside swing_mv] 400 0.001] [dict get $past recovery_us] \
+        [string match {not working: lowest level 0.0451* V is under 0.05 V} [join [complaints $log]]]
+} -result {1 1 59.99 1}
+
+# The rail stand-in sits at VDD and its 16 pC swing of 350 mV is back within 3.5 mV of the rail
+# after ln(0.4 / 0.0535) time constants, 4.24 us, which a bench without the guard reads as a pass
+test recovery-rail-high "a CSA whose operating point sits at VDD reads the window" -body {
+    set log [recovery_log rail]
+    set figures [figures $log]
+    list [dict get $figures recovery_us] [near [dict get $figures swing_mv] 350 1e-3] \
+        [complaints $log]
+} -result {59.99 1 {{not working: baseline 1.2 V is over 1.05 V at 0.15 V under VDD}}}
+
+# At rest 0.03 V the output sits 30 mV over VSS and the charge clips it at VSS
+test recovery-rail-low "a CSA whose operating point sits near VSS reads the window" -body {
+    set log [recovery_log rail {rest 0.03}]
+    set figures [figures $log]
+    list [dict get $figures recovery_us] [near [dict get $figures swing_mv] 30 1e-3] \
+        [complaints $log]
+} -result {59.99 1 {{not working: baseline 0.03 V is under 0.4 V} {not working: lowest level 0 V is under 0.05 V}}}
 
 test recovery-stopped "a transient that stops early reads the window and no swing" -body {
     set figures [recovery abort]

@@ -268,7 +268,7 @@ The start-up gain is timed by our own RC. RST or POR holds the node window at VD
 - The integrator's start-up pair (Xintegrator_boost_pair, about 120 uA of tail, 400 to 15000 times gm_i) runs during the reset and fades out as window falls through its tail switch's threshold, about 1.2 us after fast. It outlasts the fast pair so that it takes over that pair's current, which would otherwise leave the integrator tens of nanoamps off its level, and its fading tail leaves no step on V_BL. The 6 kOhm string in series with the MIM gives this integrator a proportional term, which damps the start-up loop without a fast path whose offset the integrator would later have to undo.
 - During the reset itself the start-up pair's target is IN instead of V_BL (Xtarget_reset, Xtarget_window), so it sets the push-pull pair to the current that leaves nothing through the reset gates. A long RST therefore does not wind it up.
 
-The start-up run (checks/startup.tcl, `make startup`) stands in for the enable bench until the bias exists. It starts the integrator's capacitor and the array wells at VSS, drives POR high from t = 0 to 0.5 us (and, in a second scenario, RST high for 100 us), and measures the CSA's settling into a 1% band around its operating point over a 22 us window, the sensitivity to 97 fC injected 2 us after the event, and the distance to the rails for 16 pC at the same time. Its limits are the enable rows' (2 us, 0.70 to 1.0 mV/fC, 100 mV). The recovery bench (benches/recovery.sp, the stretch row recovery) puts 16 pC into IN from the operating point and prints the time until the CSA is back within 1% of its swing and the largest excursion above the baseline afterwards.
+The start-up run (checks/startup.tcl, `make startup`) stands in for the enable bench until the bias exists. It starts the integrator's capacitor and the array wells at VSS, drives POR high from t = 0 to 0.5 us (and, in a second scenario, RST high for 100 us), and measures the CSA's settling into a 1% band around its operating point over a 22 us window, the sensitivity to 97 fC injected 2 us after the event, and the distance to the rails for 16 pC at the same time. Its limits are the enable rows' (2 us, 0.70 to 1.0 mV/fC, 100 mV). The recovery bench (benches/recovery.sp, the stretch row recovery) puts 16 pC into IN from the operating point and prints the time until the CSA is back within 1% of its swing and the largest excursion above the baseline afterwards. A run whose baseline or lowest level lies outside the CSA's working range, as when the operating point has found a dead state at a rail, reads as the whole window, and the deck prints which limit it crossed.
 
 | Port | Function | Bench drive (value at ss_hot) |
 |---|---|---|
