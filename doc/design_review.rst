@@ -226,7 +226,10 @@ to the specification.
        in for the enable bench until the bias exists. It does not settle
        inside 2 us at every corner (figures in the README's section on the
        servo), and tests/servo_faults.test lists servo-startup-corners as a
-       miss. Not built yet: enable_settle, ramp_fast and enable_sensitivity.
+       miss. The note on the start-up (doc/startup_study.md) records why, and
+       ``make startup-study`` runs three alternatives kept as patches, none
+       of which settles within 2 us at every corner. Not built yet:
+       enable_settle, ramp_fast and enable_sensitivity.
    * - 15
      - Both shaper time constants equal to the code put the peaking time 27
        to 55% late at ss_hot.

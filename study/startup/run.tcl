@@ -1,0 +1,183 @@
+# Start-up study: tclsh study/startup/run.tcl OUTDIR REPORT ?VARIANT...?
+
+namespace eval study {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable families {nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair npn_pair switch
+        moscap_array rppd_string cmim_array}
+    variable corners {tt ss_hot ss_cold ff_cold ff_hot}
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc study::fail {message} {
+    return -code error -errorcode STUDY $message
+}
+
+proc study::slurp {path what} {
+    if {![file readable $path]} {
+        fail "no $what at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc study::spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Family and set of a cell name such as cc_pair_csa_coarse_pair
+proc study::split_cell {cell} {
+    variable families
+    foreach family $families {
+        if {[string match ${family}_* $cell]} {
+            return [list $family [string range $cell [string length $family]+1 end]]
+        }
+    }
+    fail "cell $cell belongs to no family"
+}
+
+# Cells that a netlist's X lines call, once each, in order
+proc study::cells {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*x\S*\s+(.*\S)\s*$} $line -> rest]} {
+            set cell [lindex [regexp -all -inline {\S+} $rest] end]
+            if {$cell ni $found && [string match *_csa_* $cell]} {
+                lappend found $cell
+            }
+        }
+    }
+    return $found
+}
+
+# The parameter words of set NAME in a .sets text, empty when it has none
+proc study::set_line {text name} {
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $name} {
+            return [lrange $words 1 end]
+        }
+    }
+    return {}
+}
+
+# Netlist of one variant: its patch on a copy of the sources, every cell whose set the patch
+# adds or changes built from the copy's sets, the rest taken from the main build
+proc study::variant {name patch outdir} {
+    variable root
+    set folder [file join $outdir $name]
+    file delete -force $folder
+    set source [file join $folder source]
+    file mkdir [file join $source frontend] [file join $source primitives] [file join $folder cells]
+    foreach file {csa.spice frontend.spice} {
+        file copy [file join $root frontend $file] [file join $source frontend $file]
+    }
+    foreach file [glob [file join $root primitives *.sets]] {
+        file copy $file [file join $source primitives]
+    }
+    exec patch -s -d $source -p1 -i $patch
+
+    set built [file join $root build primitives]
+    foreach cell [cells [slurp [file join $source frontend csa.spice] "patched CSA"]] {
+        lassign [split_cell $cell] family set
+        set sets [file join $source primitives $family.sets]
+        set changed [expr {[set_line [slurp $sets "$family sets"] $set] ne \
+            [set_line [slurp [file join $root primitives $family.sets] "$family sets"] $set]}]
+        if {!$changed && [file readable [file join $built $cell.spice]]} {
+            file copy [file join $built $cell.spice] [file join $folder cells]
+        } else {
+            exec [info nameofexecutable] [file join $root primitives build.tcl] $family $set \
+                [file join $folder cells] $sets
+        }
+    }
+
+    set netlist [file join $folder frontend.spice]
+    exec [info nameofexecutable] [file join $root frontend schematic.tcl] $netlist [file join $folder cells] \
+        [file join $source frontend csa.spice] [file join $source frontend frontend.spice]
+    return $netlist
+}
+
+# Rows of a start-up table for the POR scenario, corner -> {settle_us sens_mv_per_fc margin_mv verdict}
+proc study::table {path} {
+    variable corners
+    variable number
+    set rows [dict create]
+    foreach line [split [slurp $path "start-up table"] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 1] ne "por"} continue
+        if {[llength $words] != 7} {
+            fail "$path: unread row: $line"
+        }
+        lassign $words corner - - settle sens margin verdict
+        foreach value [list $settle $sens $margin] {
+            if {$value ne "-" && ![regexp $number $value]} {
+                fail "$path: garbled figure $value for $corner"
+            }
+        }
+        if {$verdict ni {pass FAIL}} {
+            fail "$path: no verdict for $corner"
+        }
+        dict set rows $corner [list $settle $sens $margin $verdict]
+    }
+    foreach corner $corners {
+        if {![dict exists $rows $corner]} {
+            fail "$path: no row for $corner"
+        }
+    }
+    return $rows
+}
+
+proc study::report {results commit} {
+    variable corners
+    set lines [list "Generated by `make startup-study` (study/startup/run.tcl) at $commit. Do not edit." ""]
+    lappend lines "The start-up run's POR scenario (checks/startup.tcl) on the CSA and on each variant of study/startup, at the five corners. Settling is in us from POR rising, 22.0 being the whole window; the sensitivity is for 97 fC and the margin for 16 pC, both injected 2 us after POR rises." ""
+    lappend lines "| Variant | Corner | Settling (us) | 97 fC (mV/fC) | 16 pC margin (mV) | Verdict |"
+    lappend lines "|---|---|---|---|---|---|"
+    dict for {name rows} $results {
+        foreach corner $corners {
+            lappend lines "| $name | $corner | [join [dict get $rows $corner] { | }] |"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+proc study::main {arguments} {
+    variable root
+    if {[llength $arguments] < 2} {
+        fail "usage: tclsh study/startup/run.tcl OUTDIR REPORT ?VARIANT...?"
+    }
+    set names [lassign $arguments outdir report]
+    set outdir [file normalize $outdir]
+    if {[llength $names] == 0} {
+        set names [concat none [lsort [lmap path [glob [file join $root study startup *.patch]] {
+            file rootname [file tail $path]
+        }]]]
+    }
+
+    set results [dict create]
+    foreach name $names {
+        if {$name eq "none"} {
+            set netlist [file join $root build frontend frontend.spice]
+        } else {
+            set netlist [variant $name [file join $root study startup $name.patch] $outdir]
+        }
+        set run [file join $outdir $name startup]
+        # the check exits 1 when a figure misses its limit, which the table records
+        catch {exec [info nameofexecutable] [file join $root checks startup.tcl] -scenario por $netlist $run}
+        dict set results $name [table [file join $run startup.txt]]
+        puts "startup study: $name done"
+    }
+    set commit [exec git -C $root describe --always --dirty]
+    spit $report [report $results "commit $commit"]
+    puts "startup study: wrote $report"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {study::main $argv} message]} {
+        puts "startup study: FAIL $message"
+        exit 1
+    }
+}

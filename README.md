@@ -151,6 +151,7 @@ The generator refuses a unit under 2 um or over 30 um in w or l (the range of Ma
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed, N listed misses' |
 | Sizing | `make sizing` | writes sizing/csa.md from the CSA's sweeps at the five corners |
 | Non-quasi-static rerun | `make nqs` | the charge points from 969 fC to 16 pC at tt and ss_hot with the array units at rfmode 1, held to 130 mV from either rail |
+| Start-up study | `make startup-study` | the start-up run's POR scenario on each alternative in study/startup, built in a folder of its own, with its table in study/startup/startup.md; outside CI |
 | Wells' junction | `make well-junction` | the charge bench at the five corners with the array wells' junction to substrate added, held to the 10 ns rise time |
 
 `tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, bipolar devices only from Q lines and MIM capacitors only from C lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements and X calls of cap_cmim become C elements). Transistors whose four terminals are one net and capacitors with both plates on one net are dropped, since the deck drops them from the layout side as well. Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
@@ -315,7 +316,7 @@ The start-up run (`make startup`, 38 minutes with three corners at a time) at th
 | ff_hot | 1.64 | 0.802 | 246.3 | 1.15 | 0.809 | 246.5 |
 
 Weaknesses stand beside these figures.
-- The start-up run meets its 2 us limit only at ff_cold and ff_hot, and 97 fC reads under 0.70 mV/fC at ss_cold because the CSA is still moving 2 us after the event. At ss_hot the 16 pC transient after POR stops with "timestep too small". Where it misses, the CSA comes back to within a few millivolts after the start-up gains end but then drifts 10 to 45 mV from its operating point for several microseconds, because the integrator's start-up pair balances the CSA a few millivolts away from where the normal integrator does, and the normal loop takes that difference up only with tau_i.
+- The start-up run meets its 2 us limit only at ff_cold and ff_hot, and 97 fC reads under 0.70 mV/fC at ss_cold because the CSA is still moving 2 us after the event. At ss_hot the 16 pC transient after POR stops with "timestep too small". Where it misses, the CSA comes back to within a few millivolts after the start-up gains end but then drifts 10 to 45 mV from its operating point for several microseconds. Two causes are known. The integrator's pair runs in its linear region at ss_hot (VDS 61 mV), so its balance moves with its tail current and sits 25.3 mV above V_BL at the operating point, and the switched-off start-up pair still leaks into vc at the hot corners. The note on the start-up (doc/startup_study.md) gives these findings, and `make startup-study` runs three alternatives kept as patches in study/startup, none of which settles within 2 us at every corner.
 - Recovery after 16 pC takes 15.6 to 44.9 us against the stretch limit of 10 us. The plan limits the large-signal path to a 2.8 us decay of the charge, and from 16 pC to the 5 fC that leaves the CSA within 1% of its swing such a decay takes 22.6 us, so the two figures can't both be met. The integrator has no hold. Each hold that we drew either left the operating point without a solution at ss_cold or gave the CSA a second, stuck state with 1 uA of leakage, and none shortened the recovery, so the integrator runs on through a large charge and the CSA comes back through and above its baseline.
 - The switched-off start-up pairs leak. At ff_hot the fast path's start-up pair and its load pass about 150 nA and 3 uS of gain into IN, so the fast path's T there is about 0.27 us (sizing report, sweep servo). A pair parked on the CSA output while off left the operating point without a solution at three corners.
 - The decks run at gmin 1e-15 S. With the default of 1e-12 S the operating point at ss_cold has no solution, because at -40 C the servo's currents are too small beside gmin.
@@ -351,5 +352,6 @@ tests/charge_bench.test holds the decks against stand-ins known by hand, and tes
 | benches/ | ngspice decks of the primitive and channel benches, their figure arithmetic, our own corner runner |
 | checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check, ring check, the non-quasi-static rerun and its gate, the wells' junction variant |
 | signoff/ | configuration, locked limits, open list |
+| study/ | studies outside CI: the corner crossings and the CSA's start-up alternatives |
 | doc/ | design notes and the review table |
 | tests/ | tcltest suites, their inputs in tests/cases and the fault patches in tests/faults |

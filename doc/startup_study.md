@@ -1,0 +1,48 @@
+# CSA start-up: what limits it
+
+The start-up run must bring the CSA within 1% of its operating point within 2 us of POR rising, with the integrator's capacitor and the array wells starting at VSS. The CSA on main meets this only at ff_cold and ff_hot. This note gives what we found while trying to meet it at the other corners, the three alternatives that are kept as patches in study/startup, and what they reach. None of them meets the limit at every corner, so the circuit is unchanged and the start-up stays an open miss (servo-startup-corners in tests/misses).
+
+## Why it is hard
+
+The slow path's push source turns a change of vc into current with gm_s of 4 to 11 uS, while the fast path holds the CSA with gm_f of about 0.47 uS. An error of vc therefore reaches the CSA about 18 times larger at tt. The 1% band is 6.3 to 7.9 mV, so vc must end within about 0.4 mV of its working level, which is 8 fC on the integrator's 19.9 pF. Every start-up element that touches vc must leave less than that behind. It also has to hand over to an integrator whose own time constant is 20 to 50 us, so whatever it leaves is not taken up within the run.
+
+## Findings
+
+These come from scratch simulations of the CSA's netlist and of single kit devices, made while drawing the alternatives, not from project runs. The table at the end comes from `make startup-study`.
+
+| Finding | Figure |
+|---|---|
+| On main the integrator's pair device A runs in its linear region at ss_hot, with vc 0.671 V and its source at 0.609 V, so VDS is 61 mV and gds/gm is 0.23. The integrator is lossy, and the operating point sits 25.3 mV above V_BL at ss_hot (2.1 to 6.5 mV elsewhere). | operating point of build/frontend/frontend.spice at the five corners |
+| The balance point of that integrator moves with its tail current, so any start-up gain through its tail leaves the CSA elsewhere once it fades. | at ss_hot, 25.3 mV above V_BL with no extra tail current, 6.3 mV with 100 nA, -1.6 mV with 1 uA and -12.4 mV with 5 uA (tt: 6.5, 0.5, -3.8 and -9.6 mV) |
+| The kit's lv NMOS has a large output conductance in weak inversion at every length. From VDS 0.2 V to 1.0 V its current rises by 13 to 90% at L of 1, 4 and 20 um, where an lv PMOS of L 4 um changes by 0.5 to 7%. A nA-level mirror therefore needs PMOS devices or matched drain voltages. | single devices at tt |
+| An integrator built as a symmetric OTA (NMOS pair, PMOS loads, an NMOS flip cascoded by a stacked diode, W 1.1 um and L 20 um) keeps its balance within about 1 mV from no extra tail current up to about 1.5 uA at the five corners. At 2 to 3 uA the stacked flip runs out of headroom at ss_hot, where vc is 0.67 V. | operating points with an extra tail current |
+| A start-up pair that stays on vc after it has faded leaks into vc at the hot corners. With the symmetric integrator it still moves the operating point 17.5 mV above V_BL at ss_hot, and a switch that releases it brings every corner under 1.1 mV. | variants symmetric and isolated |
+| A separate pair's balance differs from the integrator's. The small coarse pair of three_stage balances 8 to 12 mV under V_BL, so any stage that follows must move the CSA by that much. | operating point with the coarse pair held on |
+| The integrator's capacitor alone sets how fast a precise stage can correct vc. With 1.4 uA of extra tail current and the best zero resistor that we found, a 10 mV error of vci takes 1.0 to 1.6 us to settle to 3 mV with 22 to 44 segments of zero resistor, and larger resistors leave a slow tail, although a charge at IN settles to 1 mV in 0.5 to 0.7 us. | a kick of vci at tt, ss_cold and ff_cold |
+| Fading the extra tail current of a shared integrator moves vc by about 20 mV at tt, because its two current paths have different node capacitances (we estimate about 25 fC of charge). | variant with a faded shared integrator |
+| The servo can only take charge out of IN at the base current (0.1 uA at ff_cold), so any dip of the CSA under V_BL during start-up is slow to undo. | |
+
+## Alternatives kept
+
+Each patch applies to a copy of frontend/csa.spice and the parameter sets. `make startup-study` builds every cell that a patch adds or changes into its own folder, writes the copy's netlist and runs the start-up run's POR scenario on it (about 10 minutes on eight cores). Its report is study/startup/startup.md.
+
+| Variant | What changes |
+|---|---|
+| symmetric | the integrator becomes the symmetric OTA above, nothing else |
+| isolated | symmetric, plus a switch that releases the start-up pair from vc, and the wells released at the same time, on a low-threshold inverter of the window |
+| three_stage | a small coarse pair on a tap of a 90-segment zero resistor during the reset and the first window, a copy of the symmetric integrator at 1.4 uA on vc until a third window ends, and the integrator itself, with three RC windows and a resistive POR gate |
+
+Settling time in us from POR rising, from study/startup/startup.md (22.0 is the whole window).
+
+| Variant | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| main | 22.0 | 14.0 | 9.59 | 1.55 | 1.64 |
+| symmetric | 20.4 | 12.6 | 22.0 | 1.52 | 1.62 |
+| isolated | 3.14 | 3.27 | 22.0 | 22.0 | 1.49 |
+| three_stage | 22.0 | 20.4 | no operating point | 22.0 | 7.27 |
+
+isolated is the best at tt and ss_hot. At ss_cold the CSA falls by about 60 mV when the fast path's start-up pair is cut, while the integrator's start-up pair is already fading, and does not come back within the window. At ff_cold it drifts 12 to 18 mV above its reference after the wells are released. We did not find the cause of that drift. three_stage has no operating point at ss_cold in the reference run.
+
+## What we would try next
+
+The start-up element must end with vci right to 0.4 mV and must be released without leaving charge on vc. Two directions look open. One is a precise strong stage, a symmetric OTA sized for 20 to 50 uA whose flip fits under 0.67 V, which needs a cascode bias other than the stacked diode. The other is a larger gm_f during the first microseconds, which relaxes the precision that vc needs but must be released without changing the fast path's balance. Raising vc at ss_hot (a wider push source or less degeneration) would give the integrator headroom for more start-up current, at the cost of tau_i, which already misses 10 T at most corners.
