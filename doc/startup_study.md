@@ -43,6 +43,8 @@ Settling time in us from POR rising, from study/startup/startup.md (22.0 is the 
 
 isolated is the best at tt and ss_hot. At ss_cold the CSA falls by about 60 mV when the fast path's start-up pair is cut, while the integrator's start-up pair is already fading, and does not come back within the window. At ff_cold it drifts 12 to 18 mV above its reference after the wells are released. We did not find the cause of that drift. three_stage has no operating point at ss_cold in the reference run.
 
+Two more changes to isolated were tried in scratch runs and not kept. Timing the start-up pair's fade and release from a second window that starts when fast falls still left vci 7 mV high at tt, because the pair's 32 um2 gates kick V_BL by about 17 mV as its tail fades and the pair follows the kick. With a small start-up pair (W 2 um, L 0.5 um) on that window, ff_hot settled in 1.75 us, and at the other corners vc was left 2 to 3.6 mV above its working level when the pair was released, so the CSA drifted 20 mV away over a few microseconds.
+
 ## What we would try next
 
 The start-up element must end with vci right to 0.4 mV and must be released without leaving charge on vc. Two directions look open. One is a precise strong stage, a symmetric OTA sized for 20 to 50 uA whose flip fits under 0.67 V, which needs a cascode bias other than the stacked diode. The other is a larger gm_f during the first microseconds, which relaxes the precision that vc needs but must be released without changing the fast path's balance. Raising vc at ss_hot (a wider push source or less degeneration) would give the integrator headroom for more start-up current, at the cost of tau_i, which already misses 10 T at most corners.
