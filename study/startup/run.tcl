@@ -1,5 +1,7 @@
 # Start-up study: tclsh study/startup/run.tcl OUTDIR REPORT ?VARIANT...?
 
+source [file join [file dirname [file normalize [info script]]] .. .. benches runs.tcl]
+
 namespace eval study {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable families {nmos_mirror pmos_mirror sub_ring nwell_ring cc_pair npn_pair switch
@@ -10,16 +12,6 @@ namespace eval study {
 
 proc study::fail {message} {
     return -code error -errorcode STUDY $message
-}
-
-proc study::slurp {path what} {
-    if {![file readable $path]} {
-        fail "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc study::spit {path text} {
@@ -81,11 +73,11 @@ proc study::variant {name patch outdir} {
     exec patch -s -d $source -p1 -i $patch
 
     set built [file join $root build primitives]
-    foreach cell [cells [slurp [file join $source frontend csa.spice] "patched CSA"]] {
+    foreach cell [cells [runs::slurp [file join $source frontend csa.spice] "patched CSA"]] {
         lassign [split_cell $cell] family set
         set sets [file join $source primitives $family.sets]
-        set changed [expr {[set_line [slurp $sets "$family sets"] $set] ne \
-            [set_line [slurp [file join $root primitives $family.sets] "$family sets"] $set]}]
+        set changed [expr {[set_line [runs::slurp $sets "$family sets"] $set] ne \
+            [set_line [runs::slurp [file join $root primitives $family.sets] "$family sets"] $set]}]
         if {!$changed && [file readable [file join $built $cell.spice]]} {
             file copy [file join $built $cell.spice] [file join $folder cells]
         } else {
@@ -105,7 +97,7 @@ proc study::table {path} {
     variable corners
     variable number
     set rows [dict create]
-    foreach line [split [slurp $path "start-up table"] \n] {
+    foreach line [split [runs::slurp $path "start-up table"] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 1] ne "por"} continue
         if {[llength $words] != 7} {
