@@ -15,7 +15,7 @@ namespace eval sizing::load {
     variable groups {
         xarray_mid arrays xarray_low arrays xinput collector xcascode cascode xsink sink
         xservo_pair servo xintegrator_pair servo xrst_gate reset xpor_gate reset
-        xfast_boost_pair startup xintegrator_boost_pair startup xlarge startup xhold startup
+        xfast_boost_pair startup xintegrator_boost_pair startup xlarge startup
     }
     variable titles {
         arrays_channel "Arrays, gate to channel (overlap and intrinsic, at the operating point)"

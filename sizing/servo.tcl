@@ -60,14 +60,21 @@ proc sizing::servo::drives {} {
         "Vservo_offset xdut.xcsa.servo_gate csa DC 0 AC 0" "Iin_step 0 in DC 0 AC 0" "Iservo_output 0 xdut.xcsa.$output DC 0 AC 0"]
 }
 
-# One AC analysis for each drive into FILE, with the error taken as CSA less the net TARGET
-proc sizing::servo::ac_control {file target} {
+# One AC analysis for each drive into FILE, with the error taken as CSA less the net TARGET. SOURCES
+# names the element of each drive, in the order of drives.
+proc sizing::servo::ac_control {file target {sources ""}} {
     variable fast
     variable slow
     variable output
     variable frequency
     variable drives
     variable names
+    if {$sources ne ""} {
+        if {[dict keys $sources] ne [dict keys $drives]} {
+            sizing::fail "the AC drives '[dict keys $sources]' are not '[dict keys $drives]'"
+        }
+        set drives $sources
+    }
     set into [lmap name $fast {string cat "i(v.xdut.xcsa.vprobe_" $name ")"}]
     set from [lmap name $slow {string cat "i(v.xdut.xcsa.vprobe_" $name ")"}]
     set control [list "echo [join $names] > $file"]

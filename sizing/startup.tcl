@@ -32,16 +32,22 @@ namespace eval sizing::startup {
     variable after 200e-9
     variable later 1e-6
     variable probe 0.1
-    # settling of a small charge in the held state, against the start-up loop's roots by hand
+    # settling of a small charge in the held state, against the held loop by hand. The largest
+    # step is 1 ns, because at 10 ns the integration error on the CSA node is as large as the 5%
+    # band, and at ff_hot and ss_cold it moved the last exit by one ring of the loop.
     variable small 10e-15
     variable settle_stop 3e-6
-    variable settle_steps {1n 10n}
+    variable settle_steps {1n 1n}
+    # the CSA as the servo sees it, by an AC sweep of a current into IN in the held state
+    variable plant_sweep {20 100e3 100e6}
+    variable plant_names {frequency error_re error_im into_re into_im}
     variable band 0.05
     variable agreement {0.67 1.5}
     variable compared tt
     variable reference_names {csa_reference vc_reference zero}
     variable heavy_names {time csa large}
     variable window_names {time csa vc fast window tail por}
+    variable sources {offset iservo_offset into_in iin_step into_output iservo_output}
 }
 
 # csa as sweep servo copies it, with probes on the large-signal path and on the integrator's
@@ -72,6 +78,27 @@ proc sizing::startup::copy {lines} {
     return [sizing::circuit::insert $lines csa $extra]
 }
 
+# Sweep servo's AC drives, but the fast path's input follows the CSA through 1 S, and the offset is a
+# current into it. A 0 V source there carries only the gates' charging current, which stays above
+# abstol, so the 16 pC transient at ff_hot crawled on 0.1 ps steps.
+proc sizing::startup::drives {} {
+    return [list "* AC drives: the fast path's input against CSA, a current into IN and one into the integrator's output" \
+        "Gservo_follow 0 xdut.xcsa.servo_gate csa xdut.xcsa.servo_gate 1" "Iservo_offset 0 xdut.xcsa.servo_gate DC 0 AC 0" \
+        "Iin_step 0 in DC 0 AC 0" "Iservo_output 0 xdut.xcsa.vc DC 0 AC 0"]
+}
+
+# An AC sweep of a current into IN, with the current into IN from it and the servo's paths, and
+# the CSA less target, into FILE
+proc sizing::startup::plant_control {file} {
+    variable plant_sweep
+    set probes [lmap name [concat $sizing::servo::fast $sizing::servo::slow] {string cat "i(v.xdut.xcsa.vprobe_" $name ")"}]
+    lassign $plant_sweep points low high
+    return [list "alter @iin_step\[acmag\] = 1" "ac dec $points [format %g $low] [format %g $high]" \
+        "let into = 1 - ([join $probes { + }])" "let error = v(csa) - v(xdut.xcsa.target)" \
+        "let error_re = real(error)" "let error_im = imag(error)" "let into_re = real(into)" "let into_im = imag(into)" \
+        "wrdata $file error_re error_im into_re into_im" "destroy all" "alter @iin_step\[acmag\] = 0"]
+}
+
 proc sizing::startup::netlists {context} {
     return [dict create startup.spice [join [copy [sizing::circuit::lines]] \n]]
 }
@@ -98,6 +125,7 @@ proc sizing::startup::deck {context} {
     variable small
     variable settle_stop
     variable settle_steps
+    variable sources
     set vdd [dict get $context settings vdd]
     set cell [dict get [sizing::circuit::instance [sizing::circuit::lines] csa $zero] cell]
     set elements {}
@@ -107,7 +135,7 @@ proc sizing::startup::deck {context} {
         }
         lappend elements $line
     }
-    lappend elements "" {*}[sizing::servo::drives] "" "* R_z alone" "Xzero_alone zero_top 0 0 $cell" \
+    lappend elements "" {*}[drives] "" "* R_z alone" "Xzero_alone zero_top 0 0 $cell" \
         "Vzero_alone zero_top 0 DC [format %g $probe]" "" $options
 
     # reference: POR and RST low, from the nodesets
@@ -115,8 +143,8 @@ proc sizing::startup::deck {context} {
         "let zero = [format %g $probe] / -i(vzero_alone)" {*}[sizing::circuit::echo_row reference.txt $reference_names] "destroy all"]
 
     # start-up gains and C_rest with the window and idle held
-    lappend control "alter @v.xdut.xcsa.vhold_enable\[dc\] = 1" {*}[sizing::servo::ac_control startup_ac.txt target] \
-        {*}[sizing::circuit::transient $charge startup_45.txt] "destroy all" \
+    lappend control "alter @v.xdut.xcsa.vhold_enable\[dc\] = 1" {*}[sizing::servo::ac_control startup_ac.txt target $sources] \
+        {*}[plant_control startup_plant.txt] {*}[sizing::circuit::transient $charge startup_45.txt] "destroy all" \
         {*}[sizing::circuit::transient $small settle.txt $settle_stop $settle_steps] "destroy all" \
         "alter @v.xdut.xcsa.vhold_enable\[dc\] = 0"
 
@@ -301,77 +329,314 @@ proc sizing::startup::settling {waves start band} {
     return [dict create before $before final $final peak $peak time [expr {$last - $start}]]
 }
 
-# The loop's error after a charge step, over its value at the step, at time T (rates P1 < P2).
-# R_z passes the integrator's current at once, so e'(0) = -(1/T + 1/T_z) e(0) = -(P1 + P2) e(0).
-proc sizing::startup::response {p1 p2 t} {
-    if {$p2 - $p1 <= 1e-9 * $p2} {
-        return [expr {(1 - $p1 * $t) * exp(-$p1 * $t)}]
-    }
-    return [expr {($p2 * exp(-$p2 * $t) - $p1 * exp(-$p1 * $t)) / ($p2 - $p1)}]
+# Complex numbers as {re im}
+proc sizing::startup::times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
 }
 
-# The time T in LOW to HIGH at which SCRIPT of T equals LEVEL, with a change of sign at the ends
-proc sizing::startup::bisect {script level low high} {
-    set below [expr {[{*}$script $low] - $level}]
-    for {set step 0} {$step < 200 && $high - $low > 1e-12 * $high} {incr step} {
+proc sizing::startup::over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc sizing::startup::size {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
+# A polynomial with real coefficients, highest power first, at the complex Z
+proc sizing::startup::evaluate {coefficients z} {
+    set value {0.0 0.0}
+    foreach coefficient $coefficients {
+        lassign [times $value $z] re im
+        set value [list [expr {$re + $coefficient}] $im]
+    }
+    return $value
+}
+
+proc sizing::startup::derivative {coefficients} {
+    set power [llength $coefficients]
+    set result {}
+    foreach coefficient [lrange $coefficients 0 end-1] {
+        incr power -1
+        lappend result [expr {$power * $coefficient}]
+    }
+    return $result
+}
+
+# Roots of s^2 + p s + q as {re im} pairs, for real roots the larger in size first
+proc sizing::startup::quadratic {p q} {
+    set discriminant [expr {$p * $p - 4 * $q}]
+    if {$discriminant < 0} {
+        set imaginary [expr {sqrt(-$discriminant) / 2}]
+        return [list [list [expr {-$p / 2}] $imaginary] [list [expr {-$p / 2}] [expr {-$imaginary}]]]
+    }
+    set first [expr {-($p + ($p >= 0 ? 1 : -1) * sqrt($discriminant)) / 2}]
+    set second [expr {$first == 0 ? 0.0 : $q / $first}]
+    return [list [list $first 0.0] [list $second 0.0]]
+}
+
+# Roots of a quadratic or cubic, highest power first, as {re im} pairs. Every coefficient must be
+# above zero and every root in the left half-plane.
+proc sizing::startup::poles {coefficients} {
+    if {[llength $coefficients] ni {3 4}} {
+        sizing::fail "the polynomial '$coefficients' is not of degree 2 or 3"
+    }
+    foreach value $coefficients {
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            sizing::fail "the polynomial '$coefficients' has a coefficient that is not above zero"
+        }
+    }
+    set scaled [lmap value [lrange $coefficients 1 end] {expr {$value / [lindex $coefficients 0]}}]
+    if {[llength $scaled] == 2} {
+        set roots [quadratic {*}$scaled]
+    } else {
+        # the real root by bisection between Fujiwara's bound and 0, then the quadratic left over
+        lassign $scaled a b c
+        set low [expr {-2 * max($a, sqrt($b), pow($c / 2, 1.0 / 3))}]
+        set high 0.0
+        for {set step 0} {$step < 400 && $high - $low > 1e-15 * abs($low)} {incr step} {
+            set middle [expr {($low + $high) / 2}]
+            if {(($middle + $a) * $middle + $b) * $middle + $c > 0} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        set real [expr {($low + $high) / 2}]
+        set p [expr {$a + $real}]
+        set roots [concat [list [list $real 0.0]] [quadratic $p [expr {$b + $real * $p}]]]
+    }
+    foreach root $roots {
+        if {!([lindex $root 0] < 0)} {
+            sizing::fail [format "the polynomial '%s' has a root at %.4g %+.4g j, not in the left half-plane" \
+                $coefficients {*}$root]
+        }
+    }
+    return $roots
+}
+
+# Residues of NUMERATOR over DENOMINATOR at its ROOTS, which must be simple
+proc sizing::startup::residues {numerator denominator roots} {
+    for {set index 0} {$index < [llength $roots] - 1} {incr index} {
+        set first [lindex $roots $index]
+        foreach second [lrange $roots $index+1 end] {
+            set apart [size [list [expr {[lindex $first 0] - [lindex $second 0]}] [expr {[lindex $first 1] - [lindex $second 1]}]]]
+            if {$apart <= 1e-6 * max([size $first], [size $second])} {
+                sizing::fail [format "the roots %.4g %+.4g j and %.4g %+.4g j coincide, which the hand settling does not take" \
+                    {*}$first {*}$second]
+            }
+        }
+    }
+    set slope [derivative $denominator]
+    return [lmap root $roots {over [evaluate $numerator $root] [evaluate $slope $root]}]
+}
+
+# The response at time T, the real part of the sum of each residue times exp(root T)
+proc sizing::startup::response {roots residues t} {
+    set sum 0.0
+    foreach root $roots residue $residues {
+        lassign $root re im
+        lassign $residue a b
+        set sum [expr {$sum + exp($re * $t) * ($a * cos($im * $t) - $b * sin($im * $t))}]
+    }
+    return $sum
+}
+
+# By hand, the loop's response to a unit charge at t = 0, NUMERATOR over DENOMINATOR in s, its
+# peak and the time at which it last leaves a band of BAND times that peak. The response is
+# sampled at a twentieth of its fastest root until the roots' envelope lies under the band, the
+# peak is refined by golden section and the last exit found by bisection.
+proc sizing::startup::settling_hand {numerator denominator band} {
+    if {![string is double -strict $band] || !($band > 0 && $band < 1)} {
+        sizing::fail "a band of '$band' of the peak"
+    }
+    set roots [poles $denominator]
+    set residues [residues $numerator $denominator $roots]
+    set fastest 0.0
+    foreach root $roots {
+        set fastest [expr {max($fastest, [size $root])}]
+    }
+    set step [expr {1 / (20 * $fastest)}]
+    set levels {}
+    set peak 0.0
+    set top 0
+    for {set index 0} {1} {incr index} {
+        set t [expr {$index * $step}]
+        set level [expr {abs([response $roots $residues $t])}]
+        lappend levels $level
+        if {$level > $peak} {
+            set peak $level
+            set top $index
+        }
+        set envelope 0.0
+        foreach root $roots residue $residues {
+            set envelope [expr {$envelope + [size $residue] * exp([lindex $root 0] * $t)}]
+        }
+        if {$peak > 0 && $envelope < $band * $peak} break
+        if {$index >= 1000000} {
+            sizing::fail "the response to '$denominator' does not fall into its band within a million samples"
+        }
+    }
+
+    set low [expr {max(0.0, ($top - 1) * $step)}]
+    set high [expr {($top + 1) * $step}]
+    set golden [expr {(sqrt(5) - 1) / 2}]
+    for {set step_index 0} {$step_index < 80} {incr step_index} {
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        if {abs([response $roots $residues $left]) >= abs([response $roots $residues $right])} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    set peak [expr {max($peak, abs([response $roots $residues [expr {($low + $high) / 2}]]))}]
+
+    set limit [expr {$band * $peak}]
+    for {set index [expr {[llength $levels] - 1}]} {$index >= 0} {incr index -1} {
+        if {[lindex $levels $index] > $limit} break
+    }
+    set low [expr {$index * $step}]
+    set high [expr {($index + 1) * $step}]
+    for {set step_index 0} {$step_index < 80} {incr step_index} {
         set middle [expr {($low + $high) / 2}]
-        set value [expr {[{*}$script $middle] - $level}]
-        if {($value > 0) == ($below > 0)} {
+        if {abs([response $roots $residues $middle]) > $limit} {
             set low $middle
-            set below $value
         } else {
             set high $middle
         }
     }
-    return [expr {($low + $high) / 2}]
+    return [dict create time [expr {($low + $high) / 2}] peak $peak roots $roots]
 }
 
-proc sizing::startup::undershoot {p1 p2 t} {
-    return [expr {-[response $p1 $p2 $t]}]
+# The held loop's response to a charge, as numerator and denominator in s. The CSA between IN and
+# its output is C_f (1 + s tau_a), and vc sees g_o beside R_z in series with C_i, so that
+# e(s) = -Q (g_o + s C_i (1 + g_o R_z)) / D(s) with a D(s) of third order, or of second when
+# tau_a is zero.
+proc sizing::startup::held {parts} {
+    foreach name {gm_f gm_s gm_i g_o C_i R_z C_f tau_a} {
+        if {![dict exists $parts $name]} {
+            sizing::fail "the held loop has no $name"
+        }
+        set value [dict get $parts $name]
+        set floor [expr {$name in {g_o tau_a} ? "zero or above" : "above zero"}]
+        if {![string is double -strict $value] || $value == Inf || ($name in {g_o tau_a} ? $value < 0 : !($value > 0))} {
+            sizing::fail "the held loop's $name is '$value', not $floor"
+        }
+        set $name $value
+    }
+    set k [expr {1 + $g_o * $R_z}]
+    set denominator [list [expr {$C_f * $tau_a * $C_i * $k}] [expr {$C_f * ($C_i * $k + $tau_a * $g_o)}] \
+        [expr {$C_f * $g_o + $gm_f * $C_i * $k + $gm_s * $gm_i * $R_z * $C_i}] [expr {$gm_f * $g_o + $gm_s * $gm_i}]]
+    if {$tau_a == 0} {
+        set denominator [lrange $denominator 1 end]
+    }
+    return [dict create numerator [list [expr {$C_i * $k}] $g_o] denominator $denominator]
 }
 
-# By hand, the time at which the loop's response to a charge step last leaves a band of BAND
-# times its peak, which is the step itself. For real roots the response falls through zero to
-# one undershoot and then returns to zero, so the band is left for the last time either on the
-# fall or after the undershoot. For complex roots the envelope is taken.
-proc sizing::startup::settling_hand {roots band} {
-    lassign $roots kind first second
-    foreach value [list $first $second] {
-        if {![string is double -strict $value] || !($value > 0)} {
-            sizing::fail "the roots '$roots' are not two times above zero"
-        }
+# The start-up pair's own gm_i and the output conductance g_o at vc, from the AC rows that drive
+# the fast path's input (no current into vc, so gm_i e flows into g_o alone) and vc (1 A shared by
+# the pair and g_o)
+proc sizing::startup::integrator {path} {
+    variable sources
+    set rows [sizing::table $path $sizing::servo::names]
+    if {[llength $rows] != [dict size $sources]} {
+        sizing::fail "$path has [llength $rows] drives, not [dict size $sources]"
     }
-    if {!($band > 0 && $band < 1)} {
-        sizing::fail "a band of [format %g $band] of the peak"
+    set drives [dict keys $sources]
+    foreach drive {offset into_output} {
+        set row [lindex $rows [lsearch -exact $drives $drive]]
+        dict set values $drive error [lindex $row [lsearch -exact $sizing::servo::names error_re]]
+        dict set values $drive output [lindex $row [lsearch -exact $sizing::servo::names output_re]]
     }
-    switch $kind {
-        complex {
-            set sigma [expr {1 / $first}]
-            set omega [expr {2 * acos(-1) / $second}]
-            return [expr {log(sqrt(1 + ($sigma / $omega) ** 2) / $band) / $sigma}]
-        }
-        real {
-            set p1 [expr {1 / $first}]
-            set p2 [expr {1 / $second}]
-            if {$p1 > $p2} {
-                lassign [list $p2 $p1] p1 p2
-            }
-            if {$p2 - $p1 <= 1e-9 * $p2} {
-                set deepest [expr {2 / $p1}]
-            } else {
-                set deepest [expr {2 * log($p2 / $p1) / ($p2 - $p1)}]
-            }
-            if {-[response $p1 $p2 $deepest] > $band} {
-                set high [expr {2 * $deepest}]
-                while {-[response $p1 $p2 $high] > $band} {
-                    set high [expr {2 * $high}]
-                }
-                return [bisect [list sizing::startup::undershoot $p1 $p2] $band $deepest $high]
-            }
-            return [bisect [list sizing::startup::response $p1 $p2] $band 0.0 $deepest]
-        }
+    set e1 [dict get $values offset error]
+    set v1 [dict get $values offset output]
+    set e3 [dict get $values into_output error]
+    set v3 [dict get $values into_output output]
+    if {$e1 == 0 || $v3 - $v1 * $e3 / $e1 == 0} {
+        sizing::fail "$path: the drives of the fast path's input and of vc do not separate the pair from g_o"
     }
-    sizing::fail "roots of kind '$kind', neither real nor complex"
+    set g_o [expr {1 / ($v3 - $v1 * $e3 / $e1)}]
+    set gm_i [expr {-$g_o * $v1 / $e1}]
+    if {!($g_o > 0) || !($gm_i > 0)} {
+        sizing::fail [format "%s: g_o of %.4g S and gm_i of %.4g S, not both above zero" $path $g_o $gm_i]
+    }
+    return [dict create gm_i $gm_i g_o $g_o]
+}
+
+# The CSA as the servo sees it in the held state, C_eff = -I/(j w e), from the AC sweep of a current
+# into IN, with I that current and the servo's and e the CSA less target
+proc sizing::startup::plant {path} {
+    variable plant_names
+    set rows [sizing::table $path $plant_names 2]
+    set frequencies [sizing::column $rows $plant_names frequency]
+    if {!([lindex $frequencies 0] > 0) || ![sizing::rising $frequencies]} {
+        sizing::fail "$path: the frequencies do not rise from above zero"
+    }
+    set capacitances {}
+    foreach row $rows {
+        lassign $row frequency error_re error_im into_re into_im
+        if {$error_re == 0 && $error_im == 0} {
+            sizing::fail "$path: the CSA does not move at [format %g $frequency] Hz"
+        }
+        lassign [over [list $into_re $into_im] [list $error_re $error_im]] re im
+        set omega [expr {2 * acos(-1) * $frequency}]
+        lappend capacitances [list [expr {-$im / $omega}] [expr {$re / $omega}]]
+    }
+    return [dict create frequency $frequencies capacitance $capacitances]
+}
+
+# The servo's gain gm_f + gm_s gm_i Z at the angular frequency OMEGA, with Z = 1/(g_o + 1/(R_z +
+# 1/(j w C_i)))
+proc sizing::startup::servo_gain {parts omega} {
+    dict with parts {}
+    set branch [over {1.0 0.0} [list $R_z [expr {-1 / ($omega * $C_i)}]]]
+    set z [over {1.0 0.0} [list [expr {$g_o + [lindex $branch 0]}] [lindex $branch 1]]]
+    return [list [expr {$gm_f + $gm_s * $gm_i * [lindex $z 0]}] [expr {$gm_s * $gm_i * [lindex $z 1]}]]
+}
+
+# The crossover, the first frequency of the sweep at which the servo's gain falls to w |C_eff|,
+# and C_f and tau_a from C_eff there, each interpolated in log f
+proc sizing::startup::crossover {plant parts} {
+    set frequencies [dict get $plant frequency]
+    set capacitances [dict get $plant capacitance]
+    set ratios {}
+    foreach frequency $frequencies capacitance $capacitances {
+        set omega [expr {2 * acos(-1) * $frequency}]
+        lappend ratios [expr {[size [servo_gain $parts $omega]] / ($omega * [size $capacitance])}]
+    }
+    if {!([lindex $ratios 0] > 1)} {
+        sizing::fail [format "the servo's gain is under the CSA's admittance at %.4g Hz, the start of the sweep" [lindex $frequencies 0]]
+    }
+    for {set index 0} {$index < [llength $ratios] - 1} {incr index} {
+        if {[lindex $ratios $index+1] <= 1} break
+    }
+    if {$index == [llength $ratios] - 1} {
+        sizing::fail [format "the servo's gain is above the CSA's admittance up to %.4g Hz, the end of the sweep" [lindex $frequencies end]]
+    }
+    set r0 [expr {log([lindex $ratios $index])}]
+    set r1 [expr {log([lindex $ratios $index+1])}]
+    set share [expr {$r0 / ($r0 - $r1)}]
+    set f0 [expr {log([lindex $frequencies $index])}]
+    set f1 [expr {log([lindex $frequencies $index+1])}]
+    set frequency [expr {exp($f0 + $share * ($f1 - $f0))}]
+    lassign [lindex $capacitances $index] c0re c0im
+    lassign [lindex $capacitances $index+1] c1re c1im
+    set cf [expr {$c0re + $share * ($c1re - $c0re)}]
+    set lead [expr {$c0im + $share * ($c1im - $c0im)}]
+    if {!($cf > 0)} {
+        sizing::fail [format "C_eff is %.4g F at the crossover, %.4g Hz, not above zero" $cf $frequency]
+    }
+    set lag [expr {$lead / (2 * acos(-1) * $frequency * $cf)}]
+    if {$lag < 0} {
+        sizing::fail [format "the CSA leads at the crossover, %.4g Hz, with tau_a of %.4g s" $frequency $lag]
+    }
+    return [dict create frequency $frequency C_f $cf tau_a $lag]
 }
 
 # The measured settling time over the hand calculation's, which must lie within the agreement
@@ -393,9 +658,13 @@ proc sizing::startup::agreement {measured hand} {
     return $ratio
 }
 
-# The slower root's time constant, or the envelope's
+# The longest time constant of ROOTS ({re im} pairs), a real root's or an envelope's
 proc sizing::startup::slowest {roots} {
-    return [lindex $roots 1]
+    set longest 0.0
+    foreach root $roots {
+        set longest [expr {max($longest, -1 / [lindex $root 0])}]
+    }
+    return $longest
 }
 
 proc sizing::startup::read {folder context} {
@@ -411,7 +680,8 @@ proc sizing::startup::read {folder context} {
     }
     set gains [sizing::servo::gains $folder startup_ac.txt]
     set held [sizing::circuit::charge $folder startup_45.txt $charge]
-    set figures [dict create reference $reference gains $gains rest [expr {1e-12 / [dict get $held sensitivity]}]]
+    set figures [dict create reference $reference gains $gains rest [expr {1e-12 / [dict get $held sensitivity]}] \
+        integrator [integrator [file join $folder startup_ac.txt]] plant [plant [file join $folder startup_plant.txt]]]
     dict set figures heavy [heavy [waveform [file join $folder heavy.txt] $heavy_names $heavy_stop]]
     set waves [waveform [file join $folder window.txt] $window_names $stop]
     dict set figures window [window $waves [dict get $context settings vdd] $reference]
@@ -426,6 +696,26 @@ proc sizing::startup::roots_cell {roots} {
         return [format "real, %.3g us and %.3g us" [expr {$first * 1e6}] [expr {$second * 1e6}]]
     }
     return [format "complex, envelope %.3g us, period %.3g us" [expr {$first * 1e6}] [expr {$second * 1e6}]]
+}
+
+# Roots as {re im} pairs, the real ones as time constants and each complex pair as its envelope's
+# time constant and its period
+proc sizing::startup::held_cell {roots} {
+    set real {}
+    set complex {}
+    foreach root [lsort -real -decreasing -index 0 $roots] {
+        lassign $root re im
+        if {$im == 0} {
+            lappend real [format "%.3g us" [expr {-1e6 / $re}]]
+        } elseif {$im > 0} {
+            lappend complex [format "complex, envelope %.3g us, period %.3g us" [expr {-1e6 / $re}] [expr {2e6 * acos(-1) / $im}]]
+        }
+    }
+    set parts {}
+    if {[llength $real] > 0} {
+        lappend parts "real, [join $real { and }]"
+    }
+    return [join [concat $parts $complex] "; "]
 }
 
 # The largest magnitude of one figure over the corners, as {value corner}
@@ -456,6 +746,7 @@ proc sizing::startup::section {results contexts report} {
     variable band
     variable agreement
     variable compared
+    variable plant_sweep
     set all [dict get $report results]
     if {![dict exists $results $compared]} {
         sizing::fail "the start-up section compares the settling time at $compared, and sweep startup has no run there"
@@ -481,8 +772,15 @@ proc sizing::startup::section {results contexts report} {
         dict set figures ci $ci
         dict set figures fast_ratio [expr {[dict get $gains gm_f] / [dict get $servo gm_f]}]
         dict set figures integrator_ratio [expr {[dict get $gains gm_i] / [dict get $servo gm_i]}]
-        dict set figures slowest [slowest [dict get $figures boosted roots]]
-        dict set figures hand [settling_hand [dict get $figures boosted roots] $band]
+        set parts [dict create gm_f [dict get $gains gm_f] gm_s [dict get $gains gm_s] \
+            gm_i [dict get $figures integrator gm_i] g_o [dict get $figures integrator g_o] C_i $ci R_z $zero]
+        set plant [crossover [dict get $figures plant] $parts]
+        dict set figures crossover $plant
+        set model [held [dict merge $parts [dict filter $plant key C_f tau_a]]]
+        set hand [settling_hand [dict get $model numerator] [dict get $model denominator] $band]
+        dict set figures hand [dict get $hand time]
+        dict set figures held_roots [dict get $hand roots]
+        dict set figures slowest [slowest [dict get $hand roots]]
         dict set results $corner $figures
         dict set loops $corner $servo
     }
@@ -505,7 +803,7 @@ proc sizing::startup::section {results contexts report} {
     lappend lines [format "The large-signal path carries least at %s, %.2f uA." $least_corner [expr {$least * 1e6}]]
     lappend lines ""
 
-    lappend lines "The start-up gains are measured as sweep servo measures its gains, with the same drives and probes and the start-up pair of the fast path among the fast path's probes, while sources in the copy hold the window and idle at VDD with POR and RST low, so that fast is high, the wells are tied to VNW and both start-up pairs run. The start-up gm_f is the fast path's current into IN over its CSA input less vbl, and the start-up gm_i is the current driven into vc over CSA - target (target is on vbl once idle is high), so each includes the normal pair beside the start-up one. The normal gm_f and gm_i are sweep servo's. The start-up C_rest is one over the 45 fC sensitivity in the same held state. With the start-up gains T is some tens of nanoseconds, so the fast path takes back part of the step before the CSA reaches its lowest point, and this C_rest reads high by that share."
+    lappend lines "The start-up gains are measured as sweep servo measures its gains, with the same probes and the start-up pair of the fast path among the fast path's probes, but the fast path's input follows the CSA through a 1 S transconductance and its drive is a current into that input, while sources in the copy hold the window and idle at VDD with POR and RST low, so that fast is high, the wells are tied to VNW and both start-up pairs run. The start-up gm_f is the fast path's current into IN over its CSA input less vbl, and the start-up gm_i is the current driven into vc over CSA - target (target is on vbl once idle is high), so each includes the normal pair beside the start-up one. The normal gm_f and gm_i are sweep servo's. The start-up C_rest is one over the 45 fC sensitivity in the same held state. With the start-up gains T is some tens of nanoseconds, so the fast path takes back part of the step before the CSA reaches its lowest point, and this C_rest reads high by that share."
     lappend lines ""
     lappend lines "| Corner | gm_f (nS) | Start-up gm_f (uS) | Ratio | gm_i (nS) | Start-up gm_i (uS) | Ratio | Start-up gm_s (uS) | Start-up C_rest (pF) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
@@ -536,20 +834,34 @@ proc sizing::startup::section {results contexts report} {
         }
     }
     lappend lines ""
+
+    lassign $plant_sweep points low high
+    lappend lines [format "In the held state the simulated loop rings, where the start-up row's roots are real, because the plain model leaves out two parts of the circuit. While fast is high the wells are tied to VNW, so the arrays' gate-to-well capacitance loads the CSA output instead of adding to the feedback, and the CSA's own response slows to a time constant of the order of T. We describe the CSA as the servo sees it by C_eff = -I/(j w e), with I the current into IN from a drive and the servo's paths together and e = CSA - target, from an AC sweep of a current into IN in the held state (ac dec %d %gk %gMeg). The hand model takes C_eff = C_f (1 + s tau_a), with C_f and tau_a read at the crossover, the first frequency at which the servo's gain |gm_f + gm_s gm_i Z| equals w |C_eff|. The other part is the start-up integrator's output conductance g_o at vc, so that Z = 1/(g_o + 1/(R_z + 1/(s C_i))). With the fast path's input driven and no current into vc the pair's current gm_i e flows into g_o alone, so the rows of that drive and of the drive into vc give both g_o and the pair's own gm_i. The start-up gm_i above credits the pair with the current that g_o takes. The error after a charge Q is then e(s) = -Q (g_o + s C_i k)/D(s), with k = 1 + g_o R_z and D(s) = C_f tau_a C_i k s^3 + C_f (C_i k + tau_a g_o) s^2 + (C_f g_o + gm_f C_i k + gm_s gm_i R_z C_i) s + gm_f g_o + gm_s gm_i." \
+        $points [expr {$low / 1e3}] [expr {$high / 1e6}]]
+    lappend lines ""
+    lappend lines "| Corner | g_o (uS) | gm_i (uS) | Crossover (MHz) | C_f (pF) | tau_a (ns) | Roots of D |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    dict for {corner figures} $results {
+        set plant [dict get $figures crossover]
+        lappend lines [format "| %s | %.2f | %.1f | %.2f | %.3f | %.2f | %s |" $corner [expr {[dict get $figures integrator g_o] * 1e6}] \
+            [expr {[dict get $figures integrator gm_i] * 1e6}] [expr {[dict get $plant frequency] / 1e6}] [expr {[dict get $plant C_f] * 1e12}] \
+            [expr {[dict get $plant tau_a] * 1e9}] [held_cell [dict get $figures held_roots]]]
+    }
+    lappend lines ""
     lassign [sizing::extreme $results slowest greatest] slow slow_corner
-    lappend lines [format "With the start-up gains the slowest root is at %s, %.3g us." $slow_corner [expr {$slow * 1e6}]]
+    lappend lines [format "In the held state the slowest root is at %s, %.3g us." $slow_corner [expr {$slow * 1e6}]]
     lappend lines ""
 
     set percent [format %g [expr {$band * 100}]]
-    lappend lines [format "We check the start-up row against a simulation of the same held state. A %.0f fC charge (1 ns, tran %s %.0fu 0 %s) is injected at %.0f ns, and the settling time runs from there to the CSA's last exit from a band of %s%% of its peak excursion around its final value, the level at %.0f us. By hand, the loop answers a charge step with an error e(0) that falls at first as e'(0) = -(1/T + 1/T_z) e(0), because R_z passes the integrator's current at once. For real roots the response is then (p2 exp(-p2 t) - p1 exp(-p1 t)) e(0)/(p2 - p1), with p1 and p2 the roots' rates, and the settling time is when it last leaves %s%% of e(0), either on its fall or after its one undershoot. For complex roots it is when the envelope falls to %s%% of e(0). The measured time over the hand one must lie between %g and %g at %s." \
+    lappend lines [format "We check the held model against a simulation of the same held state. A %.0f fC charge (1 ns, tran %s %.0fu 0 %s) is injected at %.0f ns, and the settling time runs from there to the CSA's last exit from a band of %s%% of its peak excursion around its final value, the level at %.0f us. The largest step is kept at %s, because with 10n the integration error on the CSA node is as large as the band. By hand, e(t) is the sum over the roots of D of each residue times its exponential, and its peak and last exit from a band of %s%% of that peak are found on samples at a twentieth of the fastest root. The slow root leaves a tail of a few percent of the peak, close to the band, so where one response's tail just crosses the band and the other's does not, the two times differ by about one ring. The measured time over the hand one must lie between %g and %g at %s." \
         [expr {$small * 1e15}] [lindex $settle_steps 0] [expr {$settle_stop * 1e6}] [lindex $settle_steps 1] [expr {$sizing::circuit::start * 1e9}] \
-        $percent [expr {$settle_stop * 1e6}] $percent $percent {*}$agreement $compared]
+        $percent [expr {$settle_stop * 1e6}] [lindex $settle_steps 1] $percent {*}$agreement $compared]
     lappend lines ""
-    lappend lines "| Corner | Start-up roots | Peak excursion (mV) | Measured (ns) | By hand (ns) | Measured/hand |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "| Corner | Peak excursion (mV) | Measured (ns) | By hand (ns) | Measured/hand |"
+    lappend lines "|---|---|---|---|---|"
     dict for {corner figures} $results {
         set settle [dict get $figures settle]
-        lappend lines [format "| %s | %s | %.2f | %.1f | %.1f | %.2f |" $corner [roots_cell [dict get $figures boosted roots]] \
+        lappend lines [format "| %s | %.2f | %.1f | %.1f | %.2f |" $corner \
             [expr {[dict get $settle peak] * 1e3}] [expr {[dict get $settle time] * 1e9}] [expr {[dict get $figures hand] * 1e9}] \
             [expr {[dict get $settle time] / [dict get $figures hand]}]]
     }

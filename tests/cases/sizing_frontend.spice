@@ -56,8 +56,7 @@ Xfast_boost_load fast_boost_load IN VDD nmos_mirror_t
 Xintegrator_switch window integrator_boost_tail VSS nmos_mirror_t
 Xintegrator_boost_pair vc CSA integrator_boost_load target integrator_boost_tail VSS cc_pair_t
 Xtarget_window vbl target idle VDD VDD VSS cc_pair_t
-Xlarge ls_drain CSA ls_drain CSA IN well_mid cc_pair_t
-Xhold integrator_tail CSA integrator_tail CSA IN well_mid cc_pair_t
+Xlarge ls_drain CSA ls_drain CSA IN CSA cc_pair_t
 .ends csa
 
 .subckt frontend IN CSA VDD VSS RST POR VNW IBF IBR IBS IBI
