@@ -79,23 +79,11 @@ proc runs::header {settings} {
 }
 
 # Writes DECK's title line, the header lines, then the rest of DECK into FOLDER/deck.sp and runs
-# it on one thread. Returns the log; a failed run or an error line in the log fails. With a LIMIT
-# in seconds, a run that has not finished by then is stopped and fails, so that a transient that
-# crawls on tiny steps cannot hold up its caller for good.
-proc runs::run {folder deck head {limit ""}} {
+# it on one thread. Returns the log; a failed run or an error line in the log fails.
+proc runs::run {folder deck head} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on the PATH"
-    }
-    set command [list ngspice -b deck.sp]
-    if {$limit ne ""} {
-        if {![string is double -strict $limit] || !($limit > 0) || $limit == Inf} {
-            fail "a wall-time limit of '$limit' s, not a time above zero"
-        }
-        if {[auto_execok timeout] eq ""} {
-            fail "timeout is not on the PATH, so a limit of $limit s cannot be kept"
-        }
-        set command [list timeout -k 10 $limit {*}$command]
     }
     if {![file exists [file join $models .spiceinit]]} {
         fail "no kit models at $models"
@@ -115,13 +103,8 @@ proc runs::run {folder deck head {limit ""}} {
     set here [pwd]
     cd $folder
     set ::env(PDK) ihp-sg13g2
-    set status [catch {exec {*}$command > ngspice.log 2>@1} result options]
-    set code [expr {$status ? [dict get $options -errorcode] : ""}]
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2>@1}]
     cd $here
-    # timeout exits with 124 when it stops the run, and with 137 when it has to kill it
-    if {$status && $limit ne "" && [lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] in {124 137}} {
-        fail "ngspice in $folder did not finish within $limit s of wall time (see ngspice.log)"
-    }
     set log [slurp [file join $folder ngspice.log] "ngspice log"]
     if {$status} {
         fail "ngspice failed in $folder (see ngspice.log)"

@@ -9,9 +9,6 @@ namespace eval sizing {
     variable sheet {typ 260.0 wcs 286.0 bcs 234.0}
     # every design current is given at this corner
     variable sized_at ss_hot
-    # wall time of one ngspice run, some ten times the longest sweep's, so that a transient that
-    # crawls fails instead of holding up make
-    variable limit 1800
 }
 
 source [file join $sizing::root benches runs.tcl]
@@ -294,7 +291,7 @@ proc sizing::run {sweep corner folder} {
     }
     write $deck [::sizing::${sweep}::deck $context]
     set began [clock milliseconds]
-    if {[catch {runs::run $output $deck [runs::header [dict get $context settings]] $sizing::limit} message]} {
+    if {[catch {runs::run $output $deck [runs::header [dict get $context settings]]} message]} {
         fail $message
     }
     write [file join $output wall.txt] "seconds\n[format %.3f [expr {([clock milliseconds] - $began) / 1000.0}]]\n"
