@@ -228,7 +228,10 @@ to the specification.
        servo), and tests/servo_faults.test lists servo-startup-corners as a
        miss. The note on the start-up (doc/startup_study.md) records why, and
        ``make startup-study`` runs three alternatives kept as patches, none
-       of which settles within 2 us at every corner. Not built yet:
+       of which settles within 2 us at every corner. Its last sections give
+       what limits the loop itself, from scratch runs: the preset during a
+       reset senses only the reset gates, and the start-up pair balances 6 to
+       21 mV under the integrator. Not built yet:
        enable_settle, ramp_fast and enable_sensitivity.
    * - 15
      - Both shaper time constants equal to the code put the peaking time 27

@@ -318,7 +318,7 @@ The start-up run (`make startup`, 38 minutes with three corners at a time) at th
 | ff_hot | 1.64 | 0.802 | 246.3 | 1.15 | 0.809 | 246.5 |
 
 Weaknesses stand beside these figures.
-- The start-up run meets its 2 us limit only at ff_cold and ff_hot, and 97 fC reads under 0.70 mV/fC at ss_cold because the CSA is still moving 2 us after the event. At ss_hot the 16 pC transient after POR stops with "timestep too small". Where it misses, the CSA comes back to within a few millivolts after the start-up gains end but then drifts 10 to 45 mV from its operating point for several microseconds. Two causes are known. The integrator's pair runs in its linear region at ss_hot (VDS 61 mV), so its balance moves with its tail current and sits 25.3 mV above V_BL at the operating point, and the switched-off start-up pair still leaks into vc at the hot corners. The note on the start-up (doc/startup_study.md) gives these findings, and `make startup-study` runs three alternatives kept as patches in study/startup, none of which settles within 2 us at every corner.
+- The start-up run meets its 2 us limit only at ff_cold and ff_hot, and 97 fC reads under 0.70 mV/fC at ss_cold because the CSA is still moving 2 us after the event. At ss_hot the 16 pC transient after POR stops with "timestep too small". Where it misses, the CSA comes back to within a few millivolts after the start-up gains end but then drifts 10 to 45 mV from its operating point for several microseconds. Two causes are known. The integrator's pair runs in its linear region at ss_hot (VDS 61 mV), so its balance moves with its tail current and sits 25.3 mV above V_BL at the operating point, and the switched-off start-up pair still leaks into vc at the hot corners. The loop is also slow in itself. During POR the start-up pair senses only the reset gates' resistance, so vc is still 0.14 to 0.27 V short when POR falls, and the start-up pair balances 6 to 21 mV under the integrator. The note on the start-up (doc/startup_study.md) gives these findings, and `make startup-study` runs three alternatives kept as patches in study/startup, none of which settles within 2 us at every corner.
 - Recovery after 16 pC takes 15.6 to 44.9 us against the stretch limit of 10 us. The plan limits the large-signal path to a 2.8 us decay of the charge, and from 16 pC to the 5 fC that leaves the CSA within 1% of its swing such a decay takes 22.6 us, so the two figures can't both be met. The integrator has no hold. Each hold that we drew either left the operating point without a solution at ss_cold or gave the CSA a second, stuck state with 1 uA of leakage, and none shortened the recovery, so the integrator runs on through a large charge and the CSA comes back through and above its baseline.
 - The switched-off start-up pairs leak. At ff_hot the fast path's start-up pair and its load pass about 150 nA and 3 uS of gain into IN, so the fast path's T there is about 0.27 us (sizing report, sweep servo). A pair parked on the CSA output while off left the operating point without a solution at three corners.
 - The decks run at gmin 1e-15 S. With the default of 1e-12 S the operating point at ss_cold has no solution, because at -40 C the servo's currents are too small beside gmin.

@@ -45,6 +45,37 @@ isolated is the best at tt and ss_hot. At ss_cold the CSA falls by about 60 mV w
 
 Two more changes to isolated were tried in scratch runs and not kept. Timing the start-up pair's fade and release from a second window that starts when fast falls still left vci 7 mV high at tt, because the pair's 32 um2 gates kick V_BL by about 17 mV as its tail fades and the pair follows the kick. With a small start-up pair (W 2 um, L 0.5 um) on that window, ff_hot settled in 1.75 us, and at the other corners vc was left 2 to 3.6 mV above its working level when the pair was released, so the CSA drifted 20 mV away over a few microseconds.
 
+## Where the start-up loop loses its time
+
+A later set of scratch runs looked at the loop itself rather than at what it leaves behind. They ran the start-up run's POR scenario on hand-edited copies of the netlist of main and of isolated at commit 2ee167e, so they are not project runs, and none of the edits was kept.
+
+During POR the integrator's start-up pair compares the CSA with IN across the closed reset gates. The only error that it sees is the gates' on-resistance times the current that IN lacks, and with gm_s of 4 to 11 uS and a gate of a few kilohms a millivolt of vc gives it some tens of microvolts. The pair therefore moves vc only while the error is large, and the preset is far from done when POR falls. On main, vc stood 0.14 to 0.27 V under its working level at 0.5 us at every corner (0.657 of 0.872 V at tt, 0.495 of 0.671 V at ss_cold).
+
+In the window the fast path's start-up pair holds the CSA at V_BL, so the integrator's start-up pair sees only that pair's current divided by its gm. The pull on vc is then gm_ib gm_s / gm_fb, under half of the pair's own gm, and on main vc closed its last 0.14 V at tt with a time constant that grew from 0.5 to 1.1 us. With the fast path's start-up pair taken out of isolated, vc reached its working level within 0.3 mV by 1.2 us at tt and within 4.6 mV by 1.5 us at ss_cold, against 0.558 of 0.671 V at ss_cold with it. Without that pair the loop rang at ff_cold and vc was left 8 mV high.
+
+The start-up pair is a five-transistor OTA whose output sits at vc while its diode sits one VSG under VDD, and at ff_hot VDD minus vc is only 0.21 V. Its balance therefore differs from the integrator's, which the operating point with the window held high shows.
+
+| CSA minus V_BL (mV) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| symmetric integrator alone | -0.4 | -0.9 | -0.1 | -0.2 | -0.8 |
+| start-up pair held on | -9.1 | -7.7 | -6.1 | -8.7 | -21.0 |
+
+Whatever state that pair hands over, the CSA moves by the difference once it is released, at the speed of the normal loop. A symmetric start-up OTA in its place (the same NMOS pair, a PMOS diode on each side and a PMOS mirror to vc, all W 10 um and L 1 um, and a stacked-diode NMOS flip of W 10 um and L 0.3 um) held the CSA within 0.1 mV of its reference and vc within 0.2 mV from 1.2 us on at tt. Fed from the start-up tap (about ten times IBF) its flip ran out of headroom at ss_hot, where it stood at 0.90 V with VDD at 1.08 V and the CSA went to 0.97 V. With four and eight times the widths and fed at twice IBF, it slewed too slowly during POR (vc at 0.34 V at 0.5 us at tt) and then overshot to 1.12 V, because the CSA turns only after vc has passed its level.
+
+Two more effects matter at the hand-over. Cutting the start-up tail together with its output gate moved vc by 1.3 mV at tt, and a stage released while it still carries current steps vc by its current times the zero resistor. The fading 32 um2 gates kick V_BL by 8 mV at tt, and a pair of L 0.5 um (a quarter of the gate) cut the kick to 2.7 mV but left the CSA 12 mV under its reference at 2 us and 37 mV over it at 10 us.
+
 ## What we would try next
 
-The start-up element must end with vci right to 0.4 mV and must be released without leaving charge on vc. Two directions look open. One is a precise strong stage, a symmetric OTA sized for 20 to 50 uA whose flip fits under 0.67 V, which needs a cascode bias other than the stacked diode. The other is a larger gm_f during the first microseconds, which relaxes the precision that vc needs but must be released without changing the fast path's balance. Raising vc at ss_hot (a wider push source or less degeneration) would give the integrator headroom for more start-up current, at the cost of tau_i, which already misses 10 T at most corners.
+The start-up element must end with vc right to 0.4 mV and must be released without leaving charge on it. The runs above point to three changes together. The reset should sense a resistor instead of a gate, for example an rppd of about 0.5 to 1 MOhm in series with a gate closed only during POR, so that the preset sees gm_s times that resistor (2 to 10) and is done when POR falls. The start-up stage should be a symmetric OTA whose balance matches the integrator's, sized for 20 to 40 uA with a flip that fits under 0.67 V, and its output and target should be released together while its tail is still on. The fast path's start-up pair should end early in the window, so that the integrator's start-up stage does the last part against the normal fast path. Raising vc at ss_hot (a wider push source or less degeneration) would give the flip more headroom, at the cost of tau_i, which already misses 10 T at most corners.
+
+One scratch run tried the first two changes together on isolated, with an ideal 500 kOhm resistor in series with the POR gate, the symmetric start-up OTA above with PMOS devices of W 40 um and a flip of W 80 um, fed from the start-up tap, its output and target released when late falls, and the fast path's start-up pair left off. vc then settled to the OTA's own balance within 0.3 to 0.7 us of POR falling at every corner, and the run came closest so far.
+
+| Corner | Settling (us) | CSA minus reference at 1.5 us (mV) | at 10 us (mV) |
+|---|---|---|---|
+| tt | 2.14 | -5.7 | -0.3 |
+| ss_hot | 2.41 | -1.6 | -6.2 |
+| ss_cold | 22.0 | 1.1 | -9.9 |
+| ff_cold | 1.86 | -7.0 | 3.5 |
+| ff_hot | 12.8 | -15.2 | -8.8 |
+
+At ff_hot the start-up tap gives about ten times IBF, and the OTA's PMOS mirror has only 0.22 V under VDD, so the OTA balances 15 mV low. At ss_cold the CSA sits 1.1 mV from its reference at the release and then drifts 14 mV away over 20 us together with the released wells, which we have not explained. The release at late also comes too close to 2 us at tt and ss_hot. A design built on this would need the tail sized against the corners' IBF, wider PMOS loads, an earlier release, and the fast path's start-up pair put back for the first part of the window, checked against this loop.
