@@ -78,4 +78,4 @@ One scratch run tried the first two changes together on isolated, with an ideal 
 | ff_cold | 1.86 | -7.0 | 3.5 |
 | ff_hot | 12.8 | -15.2 | -8.8 |
 
-At ff_hot the start-up tap gives about ten times IBF, and the OTA's PMOS mirror has only 0.22 V under VDD, so the OTA balances 15 mV low. At ss_cold the CSA sits 1.1 mV from its reference at the release and then drifts 14 mV away over 20 us together with the released wells, which we have not explained. The release at late also comes too close to 2 us at tt and ss_hot. A design built on this would need the tail sized against the corners' IBF, wider PMOS loads, an earlier release, and the fast path's start-up pair put back for the first part of the window, checked against this loop.
+At ff_hot the start-up tap gives about ten times IBF, and the OTA's PMOS mirror has only 0.22 V under VDD, so the OTA balances 15 mV low. With PMOS devices of W 80 um, ff_hot settled in 1.99 us and the other corners did not change. At ss_cold the CSA sits 1.1 mV from its reference at the release and then drifts 14 mV away over 20 us together with the released wells, which we have not explained. The release at late also comes too close to 2 us at tt and ss_hot. Releasing at a plain inverter's threshold on the window instead (about 1.7 us at tt) left every corner drifting after the release, 5 to 15 mV under its reference at 22 us, with vc falling by about 1 mV over 8 us at tt while the CSA sat under V_BL. We have not found what pulls vc down. The integrator's own flip, whose gates hold several hundred femtofarads at a nanoamp, is the first suspect. A design built on this would need the tail sized against the corners' IBF, the wider PMOS loads, an earlier release that leaves no drift, and the fast path's start-up pair put back for the first part of the window, checked against this loop.
