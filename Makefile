@@ -140,8 +140,3 @@ CROSSING_BENCHES := mirror pair npnpair switch cmim rstring moscap
 .PHONY: crossings
 crossings: primitives
 	signoff sim study/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
-
-# the start-up run on each design alternative of study/startup, outside CI
-.PHONY: startup-study
-startup-study: schematic
-	$(TCLSH) study/startup/run.tcl build/startup_study study/startup/startup.md

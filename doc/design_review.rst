@@ -80,10 +80,11 @@ is named in its place.
        of the channel charge in 0.93 ns with the plain model, 6.6 ns (tt) and
        7.2 ns (ss_hot) with rfmode 1. For the CSA, checks/nqs_rerun.tcl
        (``make nqs``) reruns 969 fC to 16 pC at tt and ss_hot with the 36 array
-       units at rfmode 1. The lowest level falls from 233.6 to 135.7 mV at tt and
-       from 182.4 to 102.8 mV at ss_hot, 80 to 100 mV rather than 26 mV, and the
-       969 fC step overshoots by 28 to 29%% against 7 to 8%% quasi-static. Not met: the
-       30 mV of extra margin fails at ss_hot, and unbuilt:study-nqs stays on the
+       units at rfmode 1. The lowest level falls from 231.8 to 133.6 mV at tt and
+       from 176.6 to 98.6 mV at ss_hot, 78 to 98 mV rather than 26 mV, and the
+       969 fC step overshoots by 30.5 to 31.8%% against 7.5 to 7.9%% quasi-static.
+       Not met: the ss_hot level is under the specification's 100 mV, the
+       30 mV of extra margin fails there, and unbuilt:study-nqs stays on the
        open list with these figures; checks/nqs_gate.tcl holds the run to that row.
    * - 6
      - A 100 ns supply ramp with EN high and RST low leaves IN near 0.3 V,
@@ -197,10 +198,9 @@ to the specification.
      - The servo is split into a weak fast path that sets T = Cf/gm and a slow
        integrating path that carries the DC current.
      - The CSA has both paths on schematic. The sizing report (``make
-       sizing``, sweep servo) gives T of about 2.2 us at tt, ss_hot and ff_cold and about
-       0.27 us at ff_hot, where the switched-off start-up pair of the fast
-       path leaks gain into IN, so the 2.8 us target is missed at every
-       corner. Not built yet: out_undershoot.
+       sizing``, sweep servo) gives T of 2.2 to 2.6 us at tt, ss_hot and
+       ff_cold, 3.5 us at ss_cold and 0.93 us at ff_hot, so the 2.8 us target
+       is missed at four corners. Not built yet: out_undershoot.
    * - 13
      - No bench measured the shaping time, so a wrong tap or a weak tap gate
        at 1.08 V and -40 C would ship unseen.
@@ -218,21 +218,19 @@ to the specification.
        closes that in 6 to 25 us. An open-loop preset of the integrator would
        have to match the base current within 7 nA.
      - binding: enable_settle, ramp_fast
-     - Start-up gains during POR, RST and an RC-timed window after each, no
-       preset, wells released when the fast path's start-up gain ends. During
-       a reset the integrator's start-up pair sets the push-pull pair so that
-       no current is left through the reset gates.
+     - A start-up OTA on the integrator's output during POR, RST and an
+       RC-timed window after each. During a reset it reads the current that
+       IN lacks across an rppd string in series with the POR gate, so it
+       presets vc closed-loop. Its output, inputs and the wells are released
+       together when the window ends, and its tail stops later.
      - The start-up run (checks/startup.tcl, ``make startup``), which stands
-       in for the enable bench until the bias exists. It does not settle
-       inside 2 us at every corner (figures in the README's section on the
-       servo), and tests/servo_faults.test lists servo-startup-corners as a
-       miss. The note on the start-up (doc/startup_study.md) records why, and
-       ``make startup-study`` runs three alternatives kept as patches, none
-       of which settles within 2 us at every corner. Its last sections give
-       what limits the loop itself, from scratch runs: the preset during a
-       reset senses only the reset gates, and the start-up pair balances 6 to
-       21 mV under the integrator. Not built yet:
-       enable_settle, ramp_fast and enable_sensitivity.
+       in for the enable bench until the bias exists, settles in 0.60 to 1.21 us
+       after POR and 0.11 to 0.59 us after a 100 us RST at the five corners, with
+       97 fC at 0.763 to 0.826 mV/fC (README, section on the servo).
+       tests/servo_faults.test runs it at the five corners. The note on the
+       start-up (doc/startup_study.md) gives the design and what the earlier
+       one lacked. Not built yet: enable_settle, ramp_fast and
+       enable_sensitivity.
    * - 15
      - Both shaper time constants equal to the code put the peaking time 27
        to 55% late at ss_hot.
@@ -260,8 +258,8 @@ to the specification.
        without a solution at ss_cold or gave the CSA a second, stuck state
        with 1 uA of leakage, and none shortened the recovery.
      - The recovery bench (benches/recovery.sp, signoff's stretch row
-       recovery) reads 15.6 to 44.9 us at the five corners, with 5.8 to
-       43.7 mV above the baseline afterwards. The limit of 10 us is missed at
+       recovery) reads 16.7 to 43.5 us at the five corners, with 5.7 to
+       41.9 mV above the baseline afterwards. The limit of 10 us is missed at
        every corner. A decay no faster than 2.8 us from 16 pC to the 5 fC that
        leaves the CSA within 1% of its swing already takes 22.6 us, so the
        two figures of the plan conflict. tests/servo_faults.test keeps
@@ -351,10 +349,11 @@ what covers them there. The shaper and the bias are not built yet.
        microseconds after POR.
      - binding: enable_settle, ramp_fast, enable_sensitivity,
        ramp_sensitivity
-     - The integrator gets a start-up pair of its own, 400 to 15000 times
-       gm_i, with a resistor in series with its capacitor for damping, and
-       the fast path's start-up pair runs at about 100 times gm_f. The
-       integrator's pair outlasts the fast path's and fades out.
+     - The integrator gets a start-up OTA of its own, 1200 to 16000 times
+       gm_i (sizing report, sweep startup), with a resistor in series with
+       its capacitor for damping. The fast path has no start-up gain, because
+       a start-up pair that holds the CSA at V_BL weakens the OTA's pull on
+       vc, and a scratch run with one missed the 2 us limit at four corners.
      - The start-up run at the five corners (``make startup``), and
        tests/servo_faults.test: a copy without the start-up gains and a copy
        with both paths boosted by 40 must each miss the 2 us limit at

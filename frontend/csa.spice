@@ -26,16 +26,16 @@ Xarray_mid CSA IN well_mid moscap_array_csa_array_mid
 Xarray_low CSA IN well_low moscap_array_csa_array_low
 Xbleed well_mid vbl well_low vbl VNW VNW cc_pair_csa_bleed
 
-* reset by RST or POR: feedback shorted
+* reset by RST, or by POR through a resistor. The start-up OTA reads the current that IN lacks
+* across that resistor, which a closed gate alone makes too small to see.
 Xrst_inverter RST rstb VDD VSS switch_csa_inverter
 Xpor_inverter POR porb VDD VSS switch_csa_inverter
 Xrst_gate IN CSA RST rstb VDD VSS switch_csa_reset
-Xpor_gate IN CSA POR porb VDD VSS switch_csa_reset
+Xpor_sense IN por_sense VSS rppd_string_csa_por_sense
+Xpor_gate por_sense CSA POR porb VDD VSS switch_csa_reset
 
 * start-up window: held at VDD while RST or POR is high, then discharged through an rppd string.
-* fast is high until the window falls to about 0.75 V. The integrator's start-up gain fades out
-* as the window falls on through the tail switch's threshold, so that it outlasts the fast path's
-* and takes up its current, and its pair leaves no step on V_BL.
+* hand falls first and releases the start-up OTA and the wells, late cuts the OTA's tail after it.
 Xreset_pull idle RST idle POR VSS VSS cc_pair_csa_window_pull
 Xreset_ref ramp_ref IBF ramp_ref IBF VSS VSS cc_pair_csa_window_tap
 Xreset_source ramp_ref idle VDD pmos_mirror_csa_window_source
@@ -43,21 +43,28 @@ Xreset_inverter idle resetting VDD VSS switch_csa_inverter
 Xwindow_set VDD window resetting idle VDD VSS switch_csa_reset
 Xwindow_sink window VSS VSS rppd_string_csa_window
 Xwindow_cap window VSS VSS cmim_array_csa_window_cap
-Xfast_inverter window fastb VDD VSS switch_csa_high_inverter
-Xfast_buffer fastb fast VDD VSS switch_csa_inverter
+Xhand_inverter window handb VDD VSS switch_csa_inverter
+Xhand_buffer handb hand VDD VSS switch_csa_inverter
+Xlate_inverter window lateb VDD VSS switch_csa_low_inverter
+Xlate_buffer lateb late VDD VSS switch_csa_inverter
 
-* array wells tied to VNW until the window ends
-Xwell_mid VNW well_mid fast fastb VDD VSS switch_csa_well
-Xwell_low VNW well_low fast fastb VDD VSS switch_csa_well
+* array wells tied to VNW until hand falls
+Xwell_mid VNW well_mid hand handb VDD VSS switch_csa_well
+Xwell_low VNW well_low hand handb VDD VSS switch_csa_well
 
 * servo fast path: a weak transconductor from the CSA error into IN
 Xservo_pair IN vbl servo_load CSA servo_tail VSS cc_pair_csa_servo_pair
 Xservo_load servo_load IN VDD pmos_mirror_csa_servo_load
 Xservo_tail IBS servo_tail VSS nmos_mirror_csa_servo_tail
 
-* servo slow path: integrator on a MIM capacitor, driving a push-pull pair at IN
-Xintegrator_pair vc CSA integrator_load vbl integrator_tail VSS cc_pair_csa_integrator_pair
-Xintegrator_load integrator_load vc VDD pmos_mirror_csa_integrator_load
+* servo slow path: a symmetric OTA on a MIM capacitor, driving a push-pull pair at IN. Its flip
+* is cascoded by a stacked diode, because the lv NMOS's current follows its drain voltage.
+Xintegrator_pair integrator_a CSA integrator_b vbl integrator_tail VSS cc_pair_csa_integrator_pair
+Xintegrator_load_a integrator_a flip_top VDD pmos_mirror_csa_integrator_load
+Xintegrator_load_b integrator_b vc VDD pmos_mirror_csa_integrator_load
+Xintegrator_flip integrator_flip flip_mid VSS nmos_mirror_csa_integrator_flip
+Xflip_cascode_ref integrator_flip flip_top flip_top VSS switch_csa_flip_cascode
+Xflip_cascode flip_mid vc flip_top VSS switch_csa_flip_cascode
 Xintegrator_tail IBI integrator_tail VSS nmos_mirror_csa_integrator_tail
 Xintegrator_cap vci VDD VDD cmim_array_csa_integrator_cap
 Xzero vc vci VSS rppd_string_csa_zero
@@ -73,21 +80,29 @@ Xpull pull_drive IN VSS nmos_mirror_csa_pull
 Xlarge ls_drain CSA ls_drain CSA IN CSA cc_pair_csa_large
 Xlimit ls_drain IBF ls_drain IBF VSS VSS cc_pair_csa_limit
 
-* start-up gain of the fast path, after a reset until the window ends
-Xfast_tap fast_tap IBF fast_tap IBF VSS VSS cc_pair_csa_fast_tap
-Xfast_enable fast_enabled fast_tap idle VSS switch_csa_tail_switch
-Xfast_switch fast_boost_tail fast_enabled fast VSS switch_csa_tail_switch
-Xfast_boost_pair IN vbl fast_boost_load CSA fast_boost_tail VSS cc_pair_csa_fast_boost
-Xfast_boost_load fast_boost_load IN VDD pmos_mirror_csa_fast_boost_load
-
-* start-up gain of the integrator: its own pair
+* start-up gain of the integrator: a symmetric OTA like the integrator, so that both balance
+* the CSA at the same level, from the reset until hand falls. Its tail is cut only after late
+* falls, because cutting it with the output gate open moves vc, and over about 0.3 us, because
+* the tap's gate is IBF and a tap driven into its linear region at once kicks every fold mirror.
 Xstartup_tap startup_tap IBF startup_tap IBF VSS VSS cc_pair_csa_startup_tap
-Xintegrator_switch integrator_boost_tail startup_tap window VSS switch_csa_tail_switch
-Xintegrator_boost_pair vc CSA integrator_boost_load target integrator_boost_tail VSS cc_pair_csa_integrator_boost
-Xintegrator_boost_load integrator_boost_load vc VDD pmos_mirror_csa_integrator_boost_load
+Xstartup_switch startup_tail startup_tap late_slow VSS switch_csa_tail_switch
+Xlate_delay late late_slow VSS rppd_string_csa_por_sense
+Xlate_cap late_slow VSS VSS cmim_array_csa_late_cap
+Xstartup_pair startup_a startup_sense startup_b target startup_tail VSS cc_pair_csa_startup_pair
+Xstartup_load_a startup_a startup_flip VDD pmos_mirror_csa_startup_load
+Xstartup_load_b startup_b startup_out VDD pmos_mirror_csa_startup_load
+Xstartup_flip startup_bottom startup_drain VSS nmos_mirror_csa_startup_flip
+Xstartup_cascode_ref startup_bottom startup_flip startup_flip VSS switch_csa_startup_cascode
+Xstartup_cascode startup_drain startup_out startup_flip VSS switch_csa_startup_cascode
+Xstartup_gate startup_out vc hand handb VDD VSS switch_csa_reset
 
-* its target: IN during a reset, so that no current is left through the reset gates, else V_BL
+* Both of its inputs are let go with its output, so that cutting its tail later puts no charge
+* on the CSA or V_BL.
+Xstartup_sense CSA startup_sense hand handb VDD VSS switch_csa_reset
+
+* its target: IN during a reset, so that no current is left through the POR resistor, else V_BL
 Xtarget_reset IN target resetting idle VDD VSS switch_csa_reset
-Xtarget_window vbl target idle resetting VDD VSS switch_csa_reset
+Xtarget_window vbl target_window idle resetting VDD VSS switch_csa_reset
+Xtarget_hand target_window target hand handb VDD VSS switch_csa_reset
 
 .ends csa

@@ -15,7 +15,7 @@ namespace eval sizing::load {
     variable groups {
         xarray_mid arrays xarray_low arrays xinput collector xcascode cascode xsink sink
         xservo_pair servo xintegrator_pair servo xrst_gate reset xpor_gate reset
-        xfast_boost_pair startup xintegrator_boost_pair startup xlarge startup
+        xstartup_sense startup xlarge startup
     }
     variable titles {
         arrays_channel "Arrays, gate to channel (overlap and intrinsic, at the operating point)"
@@ -25,7 +25,7 @@ namespace eval sizing::load {
         sink "Sink's drains"
         servo "Gates of the servo pairs"
         reset "Reset gates"
-        startup "Gates of the start-up pairs and of the large-signal device"
+        startup "The start-up OTA's input gate and the large-signal device"
         other "Other instances on CSA"
         cd "Cd, the bench's stand-in"
         junction "Wells' junction to substrate, through the gate to well"

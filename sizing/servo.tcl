@@ -3,10 +3,9 @@
 source [file join $sizing::root sizing circuit.tcl]
 
 namespace eval sizing::servo {
-    # the fast path with its start-up pair, which is off at rest
-    variable fast {xservo_pair xservo_load xfast_boost_pair xfast_boost_load}
+    variable fast {xservo_pair xservo_load}
     variable slow {xpush xpull}
-    variable fast_inputs {xservo_pair xfast_boost_pair}
+    variable fast_inputs {xservo_pair}
     variable output vc
     # Each gain is the ratio of two small-signal quantities at the operating point, from an AC
     # analysis at a frequency far below every pole, driven in turn at the fast path's input against

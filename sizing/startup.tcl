@@ -5,8 +5,8 @@ sizing::load servo
 
 namespace eval sizing::startup {
     variable large xlarge
-    variable switch xintegrator_switch
-    variable tail integrator_boost_tail
+    variable switch xstartup_switch
+    variable tail startup_tail
     variable output vc
     variable zero xzero
     # a 16 pC charge must be carried off within T
@@ -27,7 +27,7 @@ namespace eval sizing::startup {
     variable steps {1n 10n}
     variable samples {0.5e-6 1e-6 1.5e-6 2e-6 3e-6 5e-6 10e-6}
     variable fade 0.01
-    # charge injection: from just before the fall of fast to after it, less the same 1 us later
+    # charge injection: from just before the fall of hand to after it, less the same 1 us later
     variable before 10e-9
     variable after 200e-9
     variable later 1e-6
@@ -46,7 +46,7 @@ namespace eval sizing::startup {
     variable compared tt
     variable reference_names {csa_reference vc_reference zero}
     variable heavy_names {time csa large}
-    variable window_names {time csa vc fast window tail por}
+    variable window_names {time csa vc hand window tail por}
     variable sources {offset iservo_offset into_in iin_step into_output iservo_output}
 }
 
@@ -58,7 +58,7 @@ proc sizing::startup::copy {lines} {
     variable switch
     variable tail
     variable output
-    foreach node [list window idle fast $tail vci well_mid well_low target] {
+    foreach node [list window idle hand $tail vci well_mid well_low target] {
         if {![sizing::circuit::has_node $lines csa $node]} {
             sizing::fail "csa has no net $node"
         }
@@ -160,7 +160,7 @@ proc sizing::startup::deck {context} {
         "alter @vpor\[pwl\] = \[ 0 $vdd [format %g $por_end] $vdd [format %g [expr {$por_end + $por_fall}]] 0 \]" \
         "alter @v.xdut.xcsa.vstart_enable\[pwl\] = \[ 0 1 1p 0 \]" \
         "tran [lindex $steps 0] [format %g $stop] 0 [lindex $steps 1]" \
-        "let csa = v(csa)" "let vc = v(xdut.xcsa.$output)" "let fast = v(xdut.xcsa.fast)" "let window = v(xdut.xcsa.window)" \
+        "let csa = v(csa)" "let vc = v(xdut.xcsa.$output)" "let hand = v(xdut.xcsa.hand)" "let window = v(xdut.xcsa.window)" \
         "let tail = i(v.xdut.xcsa.vprobe_tail)" "let por = v(por)" "wrdata window.txt [join [lrange $window_names 1 end]]" \
         {*}[sizing::circuit::law]
     return [sizing::circuit::deck "PAMPA sizing: the large-signal path, the start-up gains and the start-up from VSS" \
@@ -201,8 +201,8 @@ proc sizing::startup::heavy {waves} {
         needed $needed met [expr {$current >= $needed}]]
 }
 
-# Times from POR's fall to fast's fall and to the start-up tail's fade, samples of the loop
-# against its reference, and the charge injected at the fall of fast
+# Times from POR's fall to hand's fall and to the start-up tail's fade, samples of the loop
+# against its reference, and the charge injected at the fall of hand
 proc sizing::startup::window {waves vdd reference} {
     variable por_end
     variable samples
@@ -217,21 +217,21 @@ proc sizing::startup::window {waves vdd reference} {
         sizing::fail "POR does not fall through VDD/2"
     }
     set after_times {}
-    set after_fast {}
+    set after_hand {}
     set after_tail {}
-    foreach t $times fast [dict get $waves fast] tail [dict get $waves tail] {
+    foreach t $times hand [dict get $waves hand] tail [dict get $waves tail] {
         if {$t >= $released} {
             lappend after_times $t
-            lappend after_fast $fast
+            lappend after_hand $hand
             lappend after_tail $tail
         }
     }
-    if {[lindex $after_fast 0] < $half} {
-        sizing::fail "fast is low when POR falls"
+    if {[lindex $after_hand 0] < $half} {
+        sizing::fail "hand is low when POR falls"
     }
-    set fast [sizing::crossing $after_times $after_fast $half]
-    if {$fast eq ""} {
-        sizing::fail "fast does not fall through VDD/2 by [format %.4g [expr {[lindex $times end] * 1e6}]] us"
+    set hand [sizing::crossing $after_times $after_hand $half]
+    if {$hand eq ""} {
+        sizing::fail "hand does not fall through VDD/2 by [format %.4g [expr {[lindex $times end] * 1e6}]] us"
     }
     set during [sizing::interpolate $times [dict get $waves tail] $por_end]
     if {!($during > 0)} {
@@ -249,12 +249,12 @@ proc sizing::startup::window {waves vdd reference} {
     }
     set changes {}
     foreach offset [list 0 $later] {
-        set from [expr {$fast + $offset - $before}]
-        set to [expr {$fast + $offset + $after}]
+        set from [expr {$hand + $offset - $before}]
+        set to [expr {$hand + $offset + $after}]
         lappend changes [expr {[sizing::interpolate $times [dict get $waves csa] $to] - [sizing::interpolate $times [dict get $waves csa] $from]}]
     }
     lassign $changes across drift
-    return [dict create fast [expr {$fast - $released}] faded [expr {$faded - $released}] during $during loop $loop \
+    return [dict create hand [expr {$hand - $released}] faded [expr {$faded - $released}] during $during loop $loop \
         across $across drift $drift injected [expr {$across - $drift}]]
 }
 
@@ -787,7 +787,7 @@ proc sizing::startup::section {results contexts report} {
 
     set lines {}
     lappend lines "## Start-up and the large-signal path (sweeps startup, servo and mim)" ""
-    lappend lines [format "Sweep startup runs a copy of the netlist with 0 V probes on the large-signal device Xlarge at IN and on the integrator's start-up tail (the drain of Xintegrator_switch). A %.0f pC charge with %.0f ps edges (tran %s %.0fn 0 %s) gives the current out of IN through Xlarge at the CSA's lowest point. To carry the charge off within %.1f us it must be at least %.0f pC / %.1f us = %.2f uA." \
+    lappend lines [format "Sweep startup runs a copy of the netlist with 0 V probes on the large-signal device Xlarge at IN and on the start-up OTA's tail (the drain of Xstartup_switch). A %.0f pC charge with %.0f ps edges (tran %s %.0fn 0 %s) gives the current out of IN through Xlarge at the CSA's lowest point. To carry the charge off within %.1f us it must be at least %.0f pC / %.1f us = %.2f uA." \
         [expr {$heavy * 1e12}] [expr {$sizing::startup::edge * 1e12}] [lindex $heavy_steps 0] [expr {$sizing::startup::heavy_stop * 1e9}] [lindex $heavy_steps 1] \
         [expr {$carried * 1e6}] [expr {$heavy * 1e12}] [expr {$carried * 1e6}] [expr {$heavy / $carried * 1e6}]]
     lappend lines ""
@@ -803,7 +803,7 @@ proc sizing::startup::section {results contexts report} {
     lappend lines [format "The large-signal path carries least at %s, %.2f uA." $least_corner [expr {$least * 1e6}]]
     lappend lines ""
 
-    lappend lines "The start-up gains are measured as sweep servo measures its gains, with the same probes and the start-up pair of the fast path among the fast path's probes, but the fast path's input follows the CSA through a 1 S transconductance and its drive is a current into that input, while sources in the copy hold the window and idle at VDD with POR and RST low, so that fast is high, the wells are tied to VNW and both start-up pairs run. The start-up gm_f is the fast path's current into IN over its CSA input less vbl, and the start-up gm_i is the current driven into vc over CSA - target (target is on vbl once idle is high), so each includes the normal pair beside the start-up one. The normal gm_f and gm_i are sweep servo's. The start-up C_rest is one over the 45 fC sensitivity in the same held state. With the start-up gains T is some tens of nanoseconds, so the fast path takes back part of the step before the CSA reaches its lowest point, and this C_rest reads high by that share."
+    lappend lines "The start-up gains are measured as sweep servo measures its gains, with the same probes, but the fast path's input follows the CSA through a 1 S transconductance and its drive is a current into that input, while sources in the copy hold the window and idle at VDD with POR and RST low, so that hand and late are high, the wells are tied to VNW and the start-up OTA runs. The fast path has no start-up gain of its own, so its start-up gm_f differs from the normal one only by the held state. The start-up gm_i is the current driven into vc over CSA - target (target is on vbl once idle is high), and it includes the normal integrator beside the start-up OTA. The normal gm_f and gm_i are sweep servo's. The start-up C_rest is one over the 45 fC sensitivity in the same held state. With the start-up gains T is some tens of nanoseconds, so the fast path takes back part of the step before the CSA reaches its lowest point, and this C_rest reads high by that share."
     lappend lines ""
     lappend lines "| Corner | gm_f (nS) | Start-up gm_f (uS) | Ratio | gm_i (nS) | Start-up gm_i (uS) | Ratio | Start-up gm_s (uS) | Start-up C_rest (pF) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
@@ -816,10 +816,8 @@ proc sizing::startup::section {results contexts report} {
             [expr {[dict get $gains gm_s] * 1e6}] [expr {[dict get $figures rest] * 1e12}]]
     }
     lappend lines ""
-    lassign [sizing::extreme $results fast_ratio least] fast fast_corner
     lassign [sizing::extreme $results integrator_ratio least] integrator integrator_corner
-    lappend lines [format "The fast path's start-up ratio is least at %s (%.1f) and the integrator's at %s (%.0f)." \
-        $fast_corner $fast $integrator_corner $integrator]
+    lappend lines [format "The integrator's start-up ratio is least at %s (%.0f)." $integrator_corner $integrator]
     lappend lines ""
 
     lappend lines "The integrator's current flows into C_i through R_z (the rppd string Xzero), so vc moves by that current times R_z as well as by its integral, and the loop's characteristic equation is s^2 + s (1/T + 1/T_z) + 1/(T tau_i) = 0, with T = C_rest/gm_f, tau_i = C_i gm_f/(gm_s gm_i) and T_z = C_rest/(gm_s gm_i R_z). R_z is [format %g $sizing::startup::probe] V over the operating-point current of a lone copy of Xzero's cell, and C_i is sweep mim's. The normal row takes sweep servo's gains and C_rest, and the start-up row the held copy's. Real roots are given as their two time constants, and complex ones as the envelope's time constant and the ringing's period."
@@ -836,7 +834,7 @@ proc sizing::startup::section {results contexts report} {
     lappend lines ""
 
     lassign $plant_sweep points low high
-    lappend lines [format "In the held state the simulated loop rings, where the start-up row's roots are real, because the plain model leaves out two parts of the circuit. While fast is high the wells are tied to VNW, so the arrays' gate-to-well capacitance loads the CSA output instead of adding to the feedback, and the CSA's own response slows to a time constant of the order of T. We describe the CSA as the servo sees it by C_eff = -I/(j w e), with I the current into IN from a drive and the servo's paths together and e = CSA - target, from an AC sweep of a current into IN in the held state (ac dec %d %gk %gMeg). The hand model takes C_eff = C_f (1 + s tau_a), with C_f and tau_a read at the crossover, the first frequency at which the servo's gain |gm_f + gm_s gm_i Z| equals w |C_eff|. The other part is the start-up integrator's output conductance g_o at vc, so that Z = 1/(g_o + 1/(R_z + 1/(s C_i))). With the fast path's input driven and no current into vc the pair's current gm_i e flows into g_o alone, so the rows of that drive and of the drive into vc give both g_o and the pair's own gm_i. The start-up gm_i above credits the pair with the current that g_o takes. The error after a charge Q is then e(s) = -Q (g_o + s C_i k)/D(s), with k = 1 + g_o R_z and D(s) = C_f tau_a C_i k s^3 + C_f (C_i k + tau_a g_o) s^2 + (C_f g_o + gm_f C_i k + gm_s gm_i R_z C_i) s + gm_f g_o + gm_s gm_i." \
+    lappend lines [format "In the held state the simulated loop rings, where the start-up row's roots are real, because the plain model leaves out two parts of the circuit. While hand is high the wells are tied to VNW, so the arrays' gate-to-well capacitance loads the CSA output instead of adding to the feedback, and the CSA's own response slows to a time constant of the order of T. We describe the CSA as the servo sees it by C_eff = -I/(j w e), with I the current into IN from a drive and the servo's paths together and e = CSA - target, from an AC sweep of a current into IN in the held state (ac dec %d %gk %gMeg). The hand model takes C_eff = C_f (1 + s tau_a), with C_f and tau_a read at the crossover, the first frequency at which the servo's gain |gm_f + gm_s gm_i Z| equals w |C_eff|. The other part is the start-up OTA's output conductance g_o at vc, so that Z = 1/(g_o + 1/(R_z + 1/(s C_i))). With the fast path's input driven and no current into vc the pair's current gm_i e flows into g_o alone, so the rows of that drive and of the drive into vc give both g_o and the pair's own gm_i. The start-up gm_i above credits the pair with the current that g_o takes. The error after a charge Q is then e(s) = -Q (g_o + s C_i k)/D(s), with k = 1 + g_o R_z and D(s) = C_f tau_a C_i k s^3 + C_f (C_i k + tau_a g_o) s^2 + (C_f g_o + gm_f C_i k + gm_s gm_i R_z C_i) s + gm_f g_o + gm_s gm_i." \
         $points [expr {$low / 1e3}] [expr {$high / 1e6}]]
     lappend lines ""
     lappend lines "| Corner | g_o (uS) | gm_i (uS) | Crossover (MHz) | C_f (pF) | tau_a (ns) | Roots of D |"
@@ -874,18 +872,18 @@ proc sizing::startup::section {results contexts report} {
     lappend lines ""
 
     set released [expr {$por_end + $por_fall / 2}]
-    lappend lines [format "The start-up transient (tran %s %.1fu 0 %s) begins with POR high, its operating point taken with vc, the capacitor's node vci and both wells held at VSS by sinks in the copy that release at t = 0, as the start-up bench does, and POR falls from %.0f ns to %.0f ns. Times are counted from POR's fall through VDD/2. The window ends when fast falls through VDD/2, and the integrator's start-up tail is over when its probed current falls under %g%% of its value at %.0f ns, in the reset." \
+    lappend lines [format "The start-up transient (tran %s %.1fu 0 %s) begins with POR high, its operating point taken with vc, the capacitor's node vci and both wells held at VSS by sinks in the copy that release at t = 0, as the start-up bench does, and POR falls from %.0f ns to %.0f ns. Times are counted from POR's fall through VDD/2. The window ends when hand falls through VDD/2 and lets the start-up OTA go, and its tail is over when its probed current falls under %g%% of its value at %.0f ns, in the reset." \
         [lindex $steps 0] [expr {$stop * 1e6}] [lindex $steps 1] [expr {$por_end * 1e9}] [expr {($por_end + $por_fall) * 1e9}] [expr {$fade * 100}] [expr {$por_end * 1e9}]]
     lappend lines ""
-    lappend lines "| Corner | Start-up tail in the reset (uA) | fast falls (us) | Start-up tail under [format %g [expr {$fade * 100}]]% (us) |"
+    lappend lines "| Corner | Start-up tail in the reset (uA) | hand falls (us) | Start-up tail under [format %g [expr {$fade * 100}]]% (us) |"
     lappend lines "|---|---|---|---|"
     dict for {corner figures} $results {
         set window [dict get $figures window]
         lappend lines [format "| %s | %.2f | %.3f | %.3f |" $corner [expr {[dict get $window during] * 1e6}] \
-            [expr {[dict get $window fast] * 1e6}] [expr {[dict get $window faded] * 1e6}]]
+            [expr {[dict get $window hand] * 1e6}] [expr {[dict get $window faded] * 1e6}]]
     }
     lappend lines ""
-    lassign [sizing::extreme $results {window fast} least] short short_corner
+    lassign [sizing::extreme $results {window hand} least] short short_corner
     lappend lines [format "The window is shortest at %s, %.3f us." $short_corner [expr {$short * 1e6}]]
     lappend lines ""
 
@@ -905,7 +903,7 @@ proc sizing::startup::section {results contexts report} {
     lappend lines [format "The CSA is furthest from its reference at %g us at %s, %.1f mV." [expr {[lindex $samples end] * 1e6}] $off_corner [expr {$off * 1e3}]]
     lappend lines ""
 
-    lappend lines [format "The charge injected at the end of the window is the CSA's change from %.0f ns before the fall of fast to %.0f ns after it, less its change over the same times %.0f us later, so that a slow drift is not counted." \
+    lappend lines [format "The charge injected at the end of the window is the CSA's change from %.0f ns before the fall of hand to %.0f ns after it, less its change over the same times %.0f us later, so that a slow drift is not counted." \
         [expr {$before * 1e9}] [expr {$after * 1e9}] [expr {$later * 1e6}]]
     lappend lines ""
     lappend lines "| Corner | Across the fall (mV) | [format %g [expr {$later * 1e6}]] us later (mV) | Injected (mV) |"

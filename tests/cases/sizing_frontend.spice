@@ -48,13 +48,13 @@ Xpush IN vc pull_sense vc push_source VDD cc_pair_t
 Xpull pull_drive IN VSS nmos_mirror_t
 Xreset_pull idle RST idle POR VSS VSS cc_pair_t
 Xwindow_sink window window_tap VSS VSS rppd_string_t
-Xfast_buffer window fast VSS nmos_mirror_t
-Xwell_mid VNW well_mid fast VDD VSS VSS cc_pair_t
-Xwell_low VNW well_low fast VDD VSS VSS cc_pair_t
-Xfast_boost_pair IN vbl fast_boost_load CSA fast_boost_tail VSS cc_pair_t
-Xfast_boost_load fast_boost_load IN VDD nmos_mirror_t
-Xintegrator_switch window integrator_boost_tail VSS nmos_mirror_t
-Xintegrator_boost_pair vc CSA integrator_boost_load target integrator_boost_tail VSS cc_pair_t
+Xhand_buffer window hand VSS nmos_mirror_t
+Xwell_mid VNW well_mid hand VDD VSS VSS cc_pair_t
+Xwell_low VNW well_low hand VDD VSS VSS cc_pair_t
+Xstartup_switch late startup_tail VSS nmos_mirror_t
+Xstartup_pair startup_a startup_sense startup_b target startup_tail VSS cc_pair_t
+Xstartup_gate startup_out vc hand VDD VSS VSS cc_pair_t
+Xstartup_sense CSA startup_sense hand VDD VSS VSS cc_pair_t
 Xtarget_window vbl target idle VDD VDD VSS cc_pair_t
 Xlarge ls_drain CSA ls_drain CSA IN CSA cc_pair_t
 .ends csa

@@ -151,7 +151,6 @@ The generator refuses a unit under 2 um or over 30 um in w or l (the range of Ma
 | Unit tests | `make unit` | tests/*.test under tcltest, ending with a line 'N passed, N failed, N listed misses' |
 | Sizing | `make sizing` | writes sizing/csa.md from the CSA's sweeps at the five corners |
 | Non-quasi-static rerun | `make nqs` | the charge points from 969 fC to 16 pC at tt and ss_hot with the array units at rfmode 1, held to 130 mV from either rail |
-| Start-up study | `make startup-study` | the start-up run's POR scenario on each alternative in study/startup, built in a folder of its own, with its table in study/startup/startup.md; outside CI |
 | Wells' junction | `make well-junction` | the charge bench at the five corners with the array wells' junction to substrate added, held to the 10 ns rise time |
 
 `tclsh checks/klvs.tcl CELL GDS NETLIST RUNDIR` runs the kit's deck with `--run_mode=deep` and prints `klvs CELL: match` only when the deck's log says that the netlists match and its .lvsdb report gives the cell the status match. run_lvs.py exits 0 on a mismatch too, so its exit code only catches crashes. The deck builds transistors only from M lines, bipolar devices only from Q lines and MIM capacitors only from C lines, so the runner converts a copy of the netlist (X calls of kit MOS devices become M elements, X calls of npn13G2 become Q elements and X calls of cap_cmim become C elements). Transistors whose four terminals are one net and capacitors with both plates on one net are dropped, since the deck drops them from the layout side as well. Dummies are therefore not compared by this check. A cell that fails is open only while a `klayout-lvs:CELL` row of signoff/pending names it.
@@ -252,22 +251,24 @@ Every group reads high. The extracted netlist holds about 0.7 to 1.6 fF a unit b
 
 ## The CSA (release 2, on schematic)
 
-The CSA is drawn as a netlist, frontend/csa.spice, whose every device is an instance of a primitive cell built from the channel's own parameter sets (the sets named csa_ROLE in primitives/FAMILY.sets). frontend/frontend.spice wraps it as the channel cell frontend, and `make schematic` writes build/frontend/frontend.spice with the primitive netlists that it calls (frontend/schematic.tcl). The 47 channel cells are built, signed off and checked with the library: signoff's drc, lvs and pex in signoff/primitives.toml, the kit's KLayout LVS (`make klvs`) and the ring check (each family's .rings file lists their rings).
+The CSA is drawn as a netlist, frontend/csa.spice, whose every device is an instance of a primitive cell built from the channel's own parameter sets (the sets named csa_ROLE in primitives/FAMILY.sets). frontend/frontend.spice wraps it as the channel cell frontend, and `make schematic` writes build/frontend/frontend.spice with the primitive netlists that it calls (frontend/schematic.tcl). The 50 channel cells are built, signed off and checked with the library: signoff's drc, lvs and pex in signoff/primitives.toml, the kit's KLayout LVS (`make klvs`) and the ring check (each family's .rings file lists their rings).
 
-A positive charge at IN lowers the CSA output. Q1 (two npn13G2 of four emitters) folds into a PMOS cascode that ends on the output, and Q2 (one device of four emitters, the same base) pulls the output directly. A PMOS mirror sources the fold, an NMOS mirror sinks the output, and both are fed from IBF, together with the cascode's bias diode. The feedback is two MOS-capacitor arrays of 18 units of W 20 um and L 10 um each, with no cap_cmim, because the arrays' overlap and junctions already give a rest capacitance of about 1.14 pF. Each array's n-well floats at signal speed: an off-biased long PMOS (csa_bleed, gate at V_BL) holds it at VNW, and transmission gates tie it to VNW while RST or POR is high. Two more gates short IN to the output on RST or POR.
+A positive charge at IN lowers the CSA output. Q1 (two npn13G2 of four emitters) folds into a PMOS cascode that ends on the output, and Q2 (one device of four emitters, the same base) pulls the output directly. A PMOS mirror sources the fold, an NMOS mirror sinks the output, and both are fed from IBF, together with the cascode's bias diode. The feedback is two MOS-capacitor arrays of 18 units of W 20 um and L 10 um each, with no cap_cmim, because the arrays' overlap and junctions already give a rest capacitance of about 1.14 pF. Each array's n-well floats at signal speed: an off-biased long PMOS (csa_bleed, gate at V_BL) holds it at VNW, and transmission gates tie it to VNW while RST or POR is high. A gate shorts IN to the output on RST, and on POR a gate does so through a 24-segment rppd string (Xpor_sense).
 
 The baseline V_BL is built from a copy of IN (a diode-connected npn13G2 at 8 to 10 uA), the inversion onset of a replica of the array unit (eight units at 2 uA, so 250 nA a unit, its well at VNW) below it, and the knee distance above that: 2 uA from IBR through a 14-segment rppd string. The knee therefore follows T, from 0.24 V at -40 C to 0.43 V at 85 C, which keeps the arrays the same number of weak-inversion slopes from their onset at every corner. A knee of 12 segments left 97 fC at 0.711 mV/fC at ss_cold (a scratch run, not committed).
 
-The servo has the fast path and the push-pull slow path. The fast path is an NMOS pair with a mirror load (tail 24 nA from IBS) whose output current into IN follows the CSA output against V_BL. The slow path integrates the same error on a 19 pF MIM (cmim_array_csa_integrator_cap, 25 units, with a 6 kOhm rppd string in series) with a 2 nA pair from IBI, and its output drives a PMOS source into IN through a 47 kOhm rppd degeneration. A copy of that PMOS's current is compared with 48 nA from IBS, and when the source carries less than that the difference, mirrored 25 times, sinks current from IN. Only one of the two carries current at a time, and the sink takes over when the detector leaks more than the base current. The integrator's capacitor is a MIM, not a MOS capacitor, because a MOS capacitor's gate leakage at this bias is comparable to the integrator's 1 nA a side.
+The servo has the fast path and the push-pull slow path. The fast path is an NMOS pair with a mirror load (tail 24 nA from IBS) whose output current into IN follows the CSA output against V_BL. The slow path integrates the same error on a 19 pF MIM (cmim_array_csa_integrator_cap, 25 units, with a 6 kOhm rppd string in series) with a symmetric OTA: a 2 nA pair from IBI on PMOS diode loads, whose A side is mirrored through an NMOS flip cascoded by a stacked diode. Its output drives a PMOS source into IN through a 47 kOhm rppd degeneration. A copy of that PMOS's current is compared with 48 nA from IBS, and when the source carries less than that the difference, mirrored 25 times, sinks current from IN. Only one of the two carries current at a time, and the sink takes over when the detector leaks more than the base current. The integrator's capacitor is a MIM, not a MOS capacitor, because a MOS capacitor's gate leakage at this bias is comparable to the integrator's 1 nA a side.
 
 ### Servo: start-up and large charges
 
 A large charge is taken off by a third path, Xlarge: a PMOS with its gate on the CSA output, its source on IN and its well on the CSA output, so that it sees the gate and channel voltages of the arrays and the forward bias that their floating wells take as the CSA falls. It conducts only once the arrays invert, outside the high-gain range, and its current grows with the excursion up to the 5 uA (ss_hot) that Xlimit, a copy of the fold reference, allows. 16 pC over 2.8 us is 5.7 uA.
 
-The start-up gain is timed by our own RC. RST or POR holds the node window at VDD, and afterwards it discharges through a 20-segment rppd string into a 16-unit MIM. Three things run while it falls:
-- The array wells stay tied to VNW and the fast path's start-up pair (Xfast_boost_pair, 2.5 uA tail, about 100 times gm_f) runs until window falls to about 0.75 V (signal fast), 0.7 to 1.2 us after POR falls.
-- The integrator's start-up pair (Xintegrator_boost_pair, about 120 uA of tail, 400 to 15000 times gm_i) runs during the reset and fades out as window falls through its tail switch's threshold, about 1.2 us after fast. It outlasts the fast pair so that it takes over that pair's current, which would otherwise leave the integrator tens of nanoamps off its level, and its fading tail leaves no step on V_BL. The 6 kOhm string in series with the MIM gives this integrator a proportional term, which damps the start-up loop without a fast path whose offset the integrator would later have to undo.
-- During the reset itself the start-up pair's target is IN instead of V_BL (Xtarget_reset, Xtarget_window), so it sets the push-pull pair to the current that leaves nothing through the reset gates. A long RST therefore does not wind it up.
+The start-up gain is timed by our own RC. RST or POR holds the node window at VDD, and afterwards it discharges through a 20-segment rppd string into a 16-unit MIM. The start-up gain is a symmetric OTA of its own on vc (Xstartup_pair and its loads and flip, 70 to 123 uA of tail from a tap of IBF), the same topology as the integrator, so that both balance the CSA within 0.7 to 4.1 mV of each other (operating points with the window held high, in the note on the start-up). It runs in three phases.
+- During a reset its target is IN (Xtarget_reset). The POR gate's rppd string turns the current that IN lacks into a voltage across the reset path, which the OTA reads, so it presets vc closed-loop while POR is high. A long RST therefore does not wind it up either.
+- After the reset its target is V_BL, and the array wells stay tied to VNW.
+- When window falls through a plain inverter's threshold (signal hand, 0.89 to 1.36 us after POR falls), its output, both its inputs and the wells are let go together. Its tail stops only after late falls (a low-threshold inverter), through an RC of about 0.3 us, because the tap's gate is IBF and a tap dropped out of saturation at once kicks every fold mirror.
+
+The fast path has no start-up gain. A start-up pair on it holds the CSA at V_BL and so weakens the OTA's pull on vc, and a scratch run of this design with one missed the limit at four corners. The note on the start-up (doc/startup_study.md) gives the design's reasons and what the earlier design lacked.
 
 The start-up run (checks/startup.tcl, `make startup`) stands in for the enable bench until the bias exists. It starts the integrator's capacitor and the array wells at VSS, drives POR high from t = 0 to 0.5 us (and, in a second scenario, RST high for 100 us), and measures the CSA's settling into a 1% band around its operating point over a 22 us window, the sensitivity to 97 fC injected 2 us after the event, and the distance to the rails for 16 pC at the same time. Its limits are the enable rows' (2 us, 0.70 to 1.0 mV/fC, 100 mV). The recovery bench (benches/recovery.sp, the stretch row recovery) puts 16 pC into IN from the operating point and prints the time until the CSA is back within 1% of its swing and the largest excursion above the baseline afterwards. A run whose baseline or lowest level lies outside the CSA's working range, as when the operating point has found a dead state at a rail, reads as the whole window, and the deck prints which limit it crossed.
 
@@ -287,7 +288,7 @@ The bias ports stand in for the bias block. Each bench drives them with the beta
 
 The sizing report, sizing/csa.md (`make sizing`), gives every sweep behind these choices at the five corners: Q1 and Q2, the fold's headroom, one array unit's capacitances, the replica and the knee distance with its sweep, the load budget, the servo's T and tau_i, the start-up gains and the large-signal path, the wall time of one transient and the table of every device.
 
-The start-up loop is checked against a hand model in the held state (window and idle at VDD, both start-up pairs on). The plain second-order model of T, tau_i and T_z predicts real roots, but the simulated loop rings, because two parts of the circuit matter at the start-up gains. While fast is high the wells are tied to VNW, so the arrays' gate-to-well capacitance loads the CSA output and only the gate-to-channel part is left as feedback. The CSA's own response then has a time constant of 10 to 16 ns, of the order of T. The start-up integrator's output conductance g_o (20 to 35 uS) sits beside R_z and C_i at vc, which takes 12 to 17% off the proportional term and makes the integrator lossy. The hand model in sweep startup therefore takes the CSA as C_f (1 + s tau_a), read from an AC sweep of the held state at the loop's crossover, and g_o from the AC drives, which gives a third-order loop. At tt it settles within 5% in 85.8 ns by hand against 92.2 ns simulated. The slow root leaves a tail of a few percent of the peak right at the edge of the 5% band, so at ss_cold, where only the hand model's tail reaches the band, the two figures differ by one ring (a ratio of 0.60).
+The start-up loop is checked against a hand model in the held state (window and idle at VDD, the start-up OTA on). The plain second-order model of T, tau_i and T_z leaves out two parts of the circuit that matter at the start-up gains. While hand is high the wells are tied to VNW, so the arrays' gate-to-well capacitance loads the CSA output and only the gate-to-channel part is left as feedback. The CSA's own response then has a time constant of 13 to 19 ns, of the order of T. The start-up OTA's output conductance g_o (5.7 to 21 uS) sits beside R_z and C_i at vc. The hand model in sweep startup therefore takes the CSA as C_f (1 + s tau_a), read from an AC sweep of the held state at the loop's crossover, and g_o from the AC drives, which gives a third-order loop. At tt it settles within 5% in 259.2 ns by hand against 274.2 ns simulated, and the ratio lies between 0.84 (ff_hot) and 1.29 (ss_cold) at the five corners.
 
 ### Results on the schematic
 
@@ -295,34 +296,34 @@ The figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for 
 
 | Row | Figure | Worst | Target of the design |
 |---|---|---|---|
-| sensitivity | 0.764 to 0.831 mV/fC at 45, 66 and 97 fC | 0.764 at ss_cold | 0.75 to 0.95 |
+| sensitivity | 0.760 to 0.831 mV/fC at 45, 66 and 97 fC | 0.760 at ss_cold | 0.75 to 0.95 |
 | csa_rising | 0 steps that do not rise | | |
-| csa_rails | 182.4 to 305.7 mV | 182.4 mV at ss_hot | 130 mV |
-| rise_time | 1.21 to 4.16 ns over the 17 charges | 4.16 ns at ss_cold | 8 ns |
+| csa_rails | 176.6 to 305.0 mV | 176.6 mV at ss_hot | 130 mV |
+| rise_time | 1.21 to 4.05 ns over the 17 charges | 4.05 ns at ss_cold | 8 ns |
 | vce_charge | 0.91 to 1.24 V | 1.24 V at ff_cold | |
-| leakage_sensitivity (stretch) | 0.760 to 0.823 mV/fC | 0.760 at ss_cold | |
-| mid_slope (stretch) | 59.9 (ss_cold) to 86.2 (ss_hot) mV/pC | | |
-| low_slope (stretch) | 9.88 (ss_cold) to 12.5 (ff_hot) mV/pC | | |
-| recovery (stretch) | 15.6 (ff_hot) to 44.9 (ff_cold) us, 5.8 to 43.7 mV above the baseline afterwards | 44.9 us at ff_cold | 10 us |
+| leakage_sensitivity (stretch) | 0.759 to 0.823 mV/fC | 0.759 at ss_cold | |
+| mid_slope (stretch) | 60.0 (ss_cold) to 83.0 (ss_hot) mV/pC | | |
+| low_slope (stretch) | 9.85 (ss_cold) to 12.5 (ff_hot) mV/pC | | |
+| recovery (stretch) | 16.7 (ff_hot) to 43.5 (ff_cold) us, 5.7 to 41.9 mV above the baseline afterwards | 43.5 us at ff_cold | 10 us |
 
 The rows stay on the open list until the channel is laid out, and the OUT rows until the shaper exists.
 
-The start-up run (`make startup`, 38 minutes with three corners at a time) at the five corners, with the integrator's capacitor and the wells from VSS. POR is high from 0 to 0.5 us, and RST is held for 100 us and then released. Settling is from POR rising or RST falling, and 22.0 us is the whole window.
+The start-up run (`make startup`, about 20 minutes with three corners at a time, while other runs shared the machine) at the five corners, with the integrator's capacitor and the wells from VSS. POR is high from 0 to 0.5 us, and RST is held for 100 us and then released. Settling is from POR rising or RST falling, against the limit of 2 us.
 
 | Corner | POR: settling (us) | POR: 97 fC (mV/fC) | POR: 16 pC rails (mV) | RST: settling (us) | RST: 97 fC (mV/fC) | RST: 16 pC rails (mV) |
 |---|---|---|---|---|---|---|
-| tt | 22.0 | 0.802 | 231.6 | 22.0 | 0.810 | 231.5 |
-| ss_hot | 14.0 | 0.758 | transient stopped | 13.8 | 0.780 | 176.5 |
-| ss_cold | 9.59 | 0.648 | 222.5 | 22.0 | 0.666 | 223.2 |
-| ff_cold | 1.55 | 0.826 | 304.0 | 1.04 | 0.829 | 304.0 |
-| ff_hot | 1.64 | 0.802 | 246.3 | 1.15 | 0.809 | 246.5 |
+| tt | 0.675 | 0.810 | 231.4 | 0.144 | 0.810 | 231.4 |
+| ss_hot | 0.601 | 0.782 | 175.0 | 0.110 | 0.782 | 175.0 |
+| ss_cold | 0.860 | 0.763 | 222.9 | 0.590 | 0.763 | 222.7 |
+| ff_cold | 1.207 | 0.825 | 303.6 | 0.531 | 0.826 | 303.8 |
+| ff_hot | 0.737 | 0.815 | 245.8 | 0.254 | 0.815 | 246.0 |
 
 Weaknesses stand beside these figures.
-- The start-up run meets its 2 us limit only at ff_cold and ff_hot, and 97 fC reads under 0.70 mV/fC at ss_cold because the CSA is still moving 2 us after the event. At ss_hot the 16 pC transient after POR stops with "timestep too small". Where it misses, the CSA comes back to within a few millivolts after the start-up gains end but then drifts 10 to 45 mV from its operating point for several microseconds. Two causes are known. The integrator's pair runs in its linear region at ss_hot (VDS 61 mV), so its balance moves with its tail current and sits 25.3 mV above V_BL at the operating point, and the switched-off start-up pair still leaks into vc at the hot corners. The loop is also slow in itself. During POR the start-up pair senses only the reset gates' resistance, so vc is still 0.14 to 0.27 V short when POR falls, and the start-up pair balances 6 to 21 mV under the integrator. The note on the start-up (doc/startup_study.md) gives these findings, and `make startup-study` runs three alternatives kept as patches in study/startup, none of which settles within 2 us at every corner.
-- Recovery after 16 pC takes 15.6 to 44.9 us against the stretch limit of 10 us. The plan limits the large-signal path to a 2.8 us decay of the charge, and from 16 pC to the 5 fC that leaves the CSA within 1% of its swing such a decay takes 22.6 us, so the two figures can't both be met. The integrator has no hold. Each hold that we drew either left the operating point without a solution at ss_cold or gave the CSA a second, stuck state with 1 uA of leakage, and none shortened the recovery, so the integrator runs on through a large charge and the CSA comes back through and above its baseline.
-- The switched-off start-up pairs leak. At ff_hot the fast path's start-up pair and its load pass about 150 nA and 3 uS of gain into IN, so the fast path's T there is about 0.27 us (sizing report, sweep servo). A pair parked on the CSA output while off left the operating point without a solution at three corners.
+- The start-up run has least room at ff_cold (1.21 us of 2). There vc overshoots to about 1.30 V during POR, under VDD by 20 mV, before the start-up OTA brings it back (a scratch run with the nodes probed).
+- Recovery after 16 pC takes 16.7 to 43.5 us against the stretch limit of 10 us. The plan limits the large-signal path to a 2.8 us decay of the charge, and from 16 pC to the 5 fC that leaves the CSA within 1% of its swing such a decay takes 22.6 us, so the two figures can't both be met. The integrator has no hold. Each hold that we drew either left the operating point without a solution at ss_cold or gave the CSA a second, stuck state with 1 uA of leakage, and none shortened the recovery, so the integrator runs on through a large charge and the CSA comes back through and above its baseline.
+- The fast path's T is 0.93 us at ff_hot and 2.2 to 3.5 us elsewhere (sizing report, sweep servo), against the 2.8 us that the plan asks at every corner.
 - The decks run at gmin 1e-15 S. With the default of 1e-12 S the operating point at ss_cold has no solution, because at -40 C the servo's currents are too small beside gmin.
-- The non-quasi-static rerun (`make nqs`) takes the lowest level at 16 pC from 182.4 to 102.8 mV at ss_hot and from 233.6 to 135.7 mV at tt, and the 969 fC step overshoots by 28 to 29% against 7 to 8%. That is 80 to 100 mV rather than the 30 mV that the plan allows, so unbuilt:study-nqs stays on the open list. checks/nqs_gate.tcl lets `make nqs` pass only on that miss, while the row stands.
+- The non-quasi-static rerun (`make nqs`) takes the lowest level at 16 pC from 176.6 to 98.6 mV at ss_hot and from 231.8 to 133.6 mV at tt, and the 969 fC step overshoots by 30.5 to 31.8% against 7.5 to 7.9%. The ss_hot level is now under the specification's 100 mV. The quasi-static level there fell by 5.8 mV with this commit's servo (182.4 mV before), and we have not found which part of the change moved it. That is 78 to 98 mV rather than the 30 mV that the plan allows, so unbuilt:study-nqs stays on the open list. checks/nqs_gate.tcl lets `make nqs` pass only on that miss, while the row stands.
 - At ff_cold the sink of the slow path reaches about 0.91 uA with 1 uA of leakage, just over the 0.9 uA that the leakage less the base current needs.
 - The CSA node carries more than the plan's load budget at ss_hot (sizing report, sweep load), both arrays have the same units, so the response has two slopes rather than three, and the channel draws about 1.3 times its ss_hot current at ff_hot.
 
@@ -354,6 +355,6 @@ tests/charge_bench.test holds the decks against stand-ins known by hand, and tes
 | benches/ | ngspice decks of the primitive and channel benches, their figure arithmetic, our own corner runner |
 | checks/ | KLayout LVS runner, its judgement against the open list, ring netlist check, ring check, the non-quasi-static rerun and its gate, the wells' junction variant |
 | signoff/ | configuration, locked limits, open list |
-| study/ | studies outside CI: the corner crossings and the CSA's start-up alternatives |
+| study/ | studies outside CI: the corner crossings |
 | doc/ | design notes and the review table |
 | tests/ | tcltest suites, their inputs in tests/cases and the fault patches in tests/faults |
