@@ -323,7 +323,7 @@ Weaknesses stand beside these figures.
 - Recovery after 16 pC takes 16.7 to 43.5 us against the stretch limit of 10 us. The plan limits the large-signal path to a 2.8 us decay of the charge, and from 16 pC to the 5 fC that leaves the CSA within 1% of its swing such a decay takes 22.6 us, so the two figures can't both be met. The integrator has no hold. Each hold that we drew either left the operating point without a solution at ss_cold or gave the CSA a second, stuck state with 1 uA of leakage, and none shortened the recovery, so the integrator runs on through a large charge and the CSA comes back through and above its baseline.
 - The fast path's T is 0.93 us at ff_hot and 2.2 to 3.5 us elsewhere (sizing report, sweep servo), against the 2.8 us that the plan asks at every corner.
 - The decks run at gmin 1e-15 S. With the default of 1e-12 S the operating point at ss_cold has no solution, because at -40 C the servo's currents are too small beside gmin.
-- The non-quasi-static rerun (`make nqs`) takes the lowest level at 16 pC from 176.6 to 98.6 mV at ss_hot and from 231.8 to 133.6 mV at tt, and the 969 fC step overshoots by 30.5 to 31.8% against 7.5 to 7.9%. The ss_hot level is now under the specification's 100 mV. The quasi-static level there fell by 5.8 mV with this commit's servo (182.4 mV before), and we have not found which part of the change moved it. That is 78 to 98 mV rather than the 30 mV that the plan allows, so unbuilt:study-nqs stays on the open list. checks/nqs_gate.tcl lets `make nqs` pass only on that miss, while the row stands.
+- The non-quasi-static rerun (`make nqs`) takes the lowest level at 16 pC from 176.6 to 98.6 mV at ss_hot and from 231.8 to 133.6 mV at tt, and the 969 fC step overshoots by 30.5 to 31.8% against 7.5 to 7.9%. The ss_hot level is now under the specification's 100 mV. The quasi-static level there fell by 5.8 mV with the symmetric integrator (182.4 mV before), because the baseline now sits 3.3 mV under V_BL at ss_hot, where the earlier, lossy integrator held it 25.3 mV above (operating points of the two netlists). That is 78 to 98 mV rather than the 30 mV that the plan allows, so unbuilt:study-nqs stays on the open list. checks/nqs_gate.tcl lets `make nqs` pass only on that miss, while the row stands.
 - At ff_cold the sink of the slow path reaches about 0.91 uA with 1 uA of leakage, just over the 0.9 uA that the leakage less the base current needs.
 - The CSA node carries more than the plan's load budget at ss_hot (sizing report, sweep load), both arrays have the same units, so the response has two slopes rather than three, and the channel draws about 1.3 times its ss_hot current at ff_hot.
 
