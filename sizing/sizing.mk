@@ -2,7 +2,7 @@
 
 SIZING_SWEEPS := npn fold moscap
 SIZING_CSA_SWEEPS := rest knee load servo mim decay startup
-SIZING_SECTIONS := $(SIZING_SWEEPS) rest knee load mim servo startup startrun decay timing devices
+SIZING_SECTIONS := $(SIZING_SWEEPS) rest knee load mim servo startup decay startrun timing devices
 SIZING_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SIZING_COMMON := sizing/sizing.tcl sizing/run.tcl benches/runs.tcl primitives/lib/params.tcl signoff/frontend.limits.toml
 SIZING_SETS := primitives/pmos_mirror.sets primitives/cc_pair.sets primitives/nmos_mirror.sets primitives/moscap_array.sets
