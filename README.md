@@ -286,7 +286,7 @@ The start-up run (checks/startup.tcl, `make startup`) stands in for the enable b
 
 The bias ports stand in for the bias block. Each bench drives them with the beta multiplier's T/R law: the ss_hot value times T/358.15 K times 286 over the corner's rppd sheet resistance (rsh_rppd of the kit's corner library), so ff_hot carries 1.22 times the ss_hot current and ss_cold 0.65 times.
 
-The sizing report, sizing/csa.md (`make sizing`), gives every sweep behind these choices at the five corners: Q1 and Q2, the fold's headroom, one array unit's capacitances, the replica and the knee distance with its sweep, the load budget, the servo's T and tau_i, the start-up gains and the large-signal path, the wall time of one transient and the table of every device.
+The sizing report, sizing/csa.md (`make sizing`), gives every sweep behind these choices at the five corners: Q1 and Q2, the fold's headroom, one array unit's capacitances, the replica and the knee distance with its sweep, the load budget, the servo's T and tau_i, the start-up gains and the large-signal path, the start-up run's table (from checks/startup.tcl, which `make sizing` runs when the netlist is newer than its table), the wall time of one transient and the table of every device.
 
 The start-up loop is checked against a hand model in the held state (window and idle at VDD, the start-up OTA on). The plain second-order model of T, tau_i and T_z leaves out two parts of the circuit that matter at the start-up gains. While hand is high the wells are tied to VNW, so the arrays' gate-to-well capacitance loads the CSA output and only the gate-to-channel part is left as feedback. The CSA's own response then has a time constant of 13 to 19 ns, of the order of T. The start-up OTA's output conductance g_o (5.7 to 21 uS) sits beside R_z and C_i at vc. The hand model in sweep startup therefore takes the CSA as C_f (1 + s tau_a), read from an AC sweep of the held state at the loop's crossover, and g_o from the AC drives, which gives a third-order loop. At tt it settles within 5% in 259.2 ns by hand against 274.2 ns simulated, and the ratio lies between 0.84 (ff_hot) and 1.29 (ss_cold) at the five corners.
 
