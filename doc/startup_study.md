@@ -6,11 +6,11 @@ The start-up run must bring the CSA within 1% of its operating point within 2 us
 
 | Part | Instances | What it does |
 |---|---|---|
-| POR resistor | Xpor_sense (24 rppd segments of W 0.5 um and L 40 um) | in series with the POR gate, so that the current through the reset shows up as a voltage |
+| POR resistor | Xpor_sense (24 rppd segments of W 0.5 um and L 40 um, about 0.5 MOhm) | in series with the POR gate, so that the current through the reset shows up as a voltage |
 | start-up OTA | Xstartup_pair, Xstartup_load_a and _b, Xstartup_flip, Xstartup_cascode_ref and Xstartup_cascode | an NMOS pair of W 4 um and L 0.5 um (four fingers a side), PMOS diodes and mirrors of W 20 um and L 1 um, and a stacked-diode NMOS flip of W 20 um and L 0.3 um, the same topology as the integrator |
 | tail | Xstartup_tap (64 um of W at L 1 um, gate on IBF), Xstartup_switch | 70 to 123 uA during the reset (sizing report, sweep startup) |
 | release | Xstartup_gate, Xstartup_sense, Xtarget_hand, Xwell_mid and Xwell_low on hand | output, both inputs and the wells let go together when the window falls through a plain inverter's threshold |
-| tail cut | Xlate_inverter, Xlate_delay, Xlate_cap | the tail switch opens after late falls (a low-threshold inverter), through an RC of about 0.3 us |
+| tail cut | Xlate_inverter, Xlate_delay, Xlate_cap | the tail switch opens after late falls (a low-threshold inverter), through Xlate_delay (the POR resistor's set) and a 0.6 pF MIM, about 0.3 us |
 | target | Xtarget_reset, Xtarget_window | IN during a reset, V_BL in the window |
 
 During a reset the OTA compares the CSA with IN. With the POR resistor in the reset path, that difference is the resistor's value times the current that IN lacks, so a millivolt of vc error (gm_s of 4 to 11 uS) gives millivolts at the OTA's input rather than the tens of microvolts that a closed gate alone gives. The loop closes fast enough that vc reached its working level within 0.3 to 0.7 us of POR falling at every corner in scratch runs with the nodes probed. In the window the OTA's target is V_BL, and it corrects what the move of the CSA from IN to V_BL leaves on vc. Both are symmetric OTAs whose pair drains sit on PMOS diodes, so their balances lie close together, and the slow loop has little to take up after the release. The operating point with the window held high shows it (scratch runs at this commit).
@@ -28,7 +28,7 @@ The fast path has no start-up gain. With a start-up pair of about 40 times gm_f 
 
 The integrator is the symmetric OTA of the earlier alternatives (NMOS pair, PMOS loads of W 1.1 um and L 2 um, a flip cascoded by a stacked diode), with its flip at L 2 um instead of 20 um. At L 20 um the flip's gates, charged away from their level during the reset, come back at a nanoamp, and after the release they pulled vc down by about 1 mV over 10 us, so that the CSA drifted 5 to 15 mV at every corner (scratch runs).
 
-The start-up run (`make startup`) at this commit:
+The start-up run (`make startup`) on the netlist of commit 59a89fd, as sizing/csa.md gives it (section Start-up run):
 
 | Corner | POR: settling (us) | POR: 97 fC (mV/fC) | POR: 16 pC rails (mV) | RST: settling (us) | RST: 97 fC (mV/fC) | RST: 16 pC rails (mV) |
 |---|---|---|---|---|---|---|
