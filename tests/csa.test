@@ -60,14 +60,15 @@ proc drive {} {
 proc point_deck {path} {
     return [write $path [join [list "* CSA operating point" {*}[drive] "Cdet in 0 5p" "Cload csa 0 1.5p" \
         "Xdut in csa vdd 0 rst por vnw ibf ibr ibs ibi frontend" ".nodeset v(in)=0.72 v(csa)=0.72" \
-        ".control" "op" "let in_v = v(in)" "let csa_v = v(csa)" "print in_v csa_v" ".endc" ".end" ""] \n]]
+        ".control" "op" "let in_v = v(in)" "let csa_v = v(csa)" "let vc_v = v(xdut.xcsa.vc)" "print in_v csa_v vc_v" \
+        ".endc" ".end" ""] \n]]
 }
 
 # IN and CSA held by sources at their operating point, AC on one of them
-proc ac_deck {path vin vcsa ain acsa} {
+proc ac_deck {path vin vcsa vc ain acsa} {
     return [write $path [join [list "* CSA capacitances at the operating point" {*}[drive] \
-        "Vin in 0 DC $vin AC $ain" "Vcsa csa 0 DC $vcsa AC $acsa" \
-        "Xdut in csa vdd 0 rst por vnw ibf ibr ibs ibi frontend" \
+        "Vin in 0 DC $vin AC $ain" "Vcsa csa 0 DC $vcsa AC $acsa" "Vvc xdut.xcsa.vc 0 DC $vc" \
+        "Xdut in csa vdd 0 rst por vnw ibf ibr ibs ibi frontend" ".options rshunt=1e12" \
         ".control" "op" \
         "let gm_s = @q.xdut.xcsa.xinput.xqa1.qnpn13g2\[gm\] + @q.xdut.xcsa.xinput.xqa2.qnpn13g2\[gm\] + @q.xdut.xcsa.xinput.xqb1.qnpn13g2\[gm\]" \
         "print gm_s" "ac lin 1 1meg 1meg" \
@@ -126,13 +127,17 @@ test csa-pole-rise-hand {the pulse-driven pole against 2.2 tau for a slow pole} 
 set op [run_at_tt op [charge_deck [file join $work charge_45f.sp] 45f] $schematic]
 set sensitivity [figure $op sens_mv_per_fc]
 
-# IN and CSA at their operating point, for the AC runs
+# IN, CSA and the integrator's output at their operating point, for the AC runs. With IN and CSA
+# held the servo loop is open, so vc is held too. Even so ngspice found no operating point at tt
+# (gmin and source stepping failed) until every node had 1 TOhm to ground (rshunt), which at 1 MHz
+# is 6 orders of magnitude above a picofarad's impedance.
 set levels [run_at_tt point [point_deck [file join $work point.sp]] $schematic]
 set vin [figure $levels in_v]
 set vcsa [figure $levels csa_v]
+set vc [figure $levels vc_v]
 
 test csa-sensitivity-hand {sensitivity at 45 fC against one over the feedback capacitance} -body {
-    set log [run_at_tt couple [ac_deck [file join $work couple.sp] $vin $vcsa 0 1] $schematic]
+    set log [run_at_tt couple [ac_deck [file join $work couple.sp] $vin $vcsa $vc 0 1] $schematic]
     set coupling [figure $log c_couple_f]
     # mV/fC is 1e-12 over the capacitance in F
     set hand [expr {1e-12 / $coupling}]
@@ -143,8 +148,8 @@ test csa-sensitivity-hand {sensitivity at 45 fC against one over the feedback ca
 } -result {1 1}
 
 test csa-rise-hand {rise time at 45 fC against the loop time constant of the plan} -body {
-    set couple [run_at_tt couple2 [ac_deck [file join $work couple2.sp] $vin $vcsa 0 1] $schematic]
-    set input [run_at_tt input [ac_deck [file join $work input.sp] $vin $vcsa 1 0] $schematic]
+    set couple [run_at_tt couple2 [ac_deck [file join $work couple2.sp] $vin $vcsa $vc 0 1] $schematic]
+    set input [run_at_tt input [ac_deck [file join $work input.sp] $vin $vcsa $vc 1 0] $schematic]
     set feedback [figure $couple c_couple_f]
     set load [expr {[figure $couple c_csa_f] - $feedback + 1.5e-12}]
     set in [expr {[figure $input c_in_f] - $feedback + 5e-12}]
