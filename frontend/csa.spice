@@ -100,13 +100,6 @@ Xstartup_gate startup_out vc hand handb VDD VSS switch_csa_reset
 * on the CSA or V_BL.
 Xstartup_sense CSA startup_sense hand handb VDD VSS switch_csa_reset
 
-* Once the tail has faded, its gates and tail are parked at VSS, so that no node of the OTA is
-* left floating in an operating point.
-Xpark_inverter late_slow park VDD VSS switch_csa_inverter
-Xpark_sense VSS startup_sense park VSS switch_csa_tail_switch
-Xpark_target VSS target park VSS switch_csa_tail_switch
-Xpark_tail VSS startup_tail park VSS switch_csa_tail_switch
-
 * its target: IN during a reset, so that no current is left through the POR resistor, else V_BL
 Xtarget_reset IN target resetting idle VDD VSS switch_csa_reset
 Xtarget_window vbl target_window idle resetting VDD VSS switch_csa_reset
