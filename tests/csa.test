@@ -68,7 +68,7 @@ proc point_deck {path} {
 proc ac_deck {path vin vcsa vc ain acsa} {
     return [write $path [join [list "* CSA capacitances at the operating point" {*}[drive] \
         "Vin in 0 DC $vin AC $ain" "Vcsa csa 0 DC $vcsa AC $acsa" "Vvc xdut.xcsa.vc 0 DC $vc" \
-        "Xdut in csa vdd 0 rst por vnw ibf ibr ibs ibi frontend" ".options rshunt=1e12" \
+        "Xdut in csa vdd 0 rst por vnw ibf ibr ibs ibi frontend" \
         ".control" "op" \
         "let gm_s = @q.xdut.xcsa.xinput.xqa1.qnpn13g2\[gm\] + @q.xdut.xcsa.xinput.xqa2.qnpn13g2\[gm\] + @q.xdut.xcsa.xinput.xqb1.qnpn13g2\[gm\]" \
         "print gm_s" "ac lin 1 1meg 1meg" \
@@ -128,9 +128,8 @@ set op [run_at_tt op [charge_deck [file join $work charge_45f.sp] 45f] $schemati
 set sensitivity [figure $op sens_mv_per_fc]
 
 # IN, CSA and the integrator's output at their operating point, for the AC runs. With IN and CSA
-# held the servo loop is open, so vc is held too. Even so ngspice found no operating point at tt
-# (gmin and source stepping failed) until every node had 1 TOhm to ground (rshunt), which at 1 MHz
-# is 6 orders of magnitude above a picofarad's impedance.
+# held the servo loop is open, and with vc free ngspice found no operating point at tt (gmin and
+# source stepping failed), so vc is held at its level in the closed loop too.
 set levels [run_at_tt point [point_deck [file join $work point.sp]] $schematic]
 set vin [figure $levels in_v]
 set vcsa [figure $levels csa_v]

@@ -266,7 +266,7 @@ A large charge is taken off by a third path, Xlarge: a PMOS with its gate on the
 The start-up gain is timed by our own RC. RST or POR holds the node window at VDD, and afterwards it discharges through a 20-segment rppd string into a 16-unit MIM. The start-up gain is a symmetric OTA of its own on vc (Xstartup_pair and its loads and flip, 70 to 123 uA of tail from a tap of IBF), the same topology as the integrator, so that both balance the CSA within 0.7 to 4.1 mV of each other (operating points with the window held high, in the note on the start-up). It runs in three phases.
 - During a reset its target is IN (Xtarget_reset). The POR gate's rppd string turns the current that IN lacks into a voltage across the reset path, which the OTA reads, so it presets vc closed-loop while POR is high. A long RST therefore does not wind it up either.
 - After the reset its target is V_BL, and the array wells stay tied to VNW.
-- When window falls through a plain inverter's threshold (signal hand, 0.89 to 1.36 us after POR falls), its output, both its inputs and the wells are let go together. Its tail stops only after late falls (a low-threshold inverter), through an RC of about 0.3 us, because the tap's gate is IBF and a tap dropped out of saturation at once kicks every fold mirror. Once the tail has faded, the OTA's gates and tail are tied to VSS, so that their level is not left to leakage.
+- When window falls through a plain inverter's threshold (signal hand, 0.89 to 1.36 us after POR falls), its output, both its inputs and the wells are let go together. Its tail stops only after late falls (a low-threshold inverter), through an RC of about 0.3 us, because the tap's gate is IBF and a tap dropped out of saturation at once kicks every fold mirror.
 
 The fast path has no start-up gain. A start-up pair on it holds the CSA at V_BL and so weakens the OTA's pull on vc, and a scratch run of this design with one missed the limit at four corners. The note on the start-up (doc/startup_study.md) gives the design's reasons and what the earlier design lacked.
 

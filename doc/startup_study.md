@@ -12,7 +12,6 @@ The start-up run must bring the CSA within 1% of its operating point within 2 us
 | release | Xstartup_gate, Xstartup_sense, Xtarget_hand, Xwell_mid and Xwell_low on hand | output, both inputs and the wells let go together when the window falls through a plain inverter's threshold |
 | tail cut | Xlate_inverter, Xlate_delay, Xlate_cap | the tail switch opens after late falls (a low-threshold inverter), through Xlate_delay (the POR resistor's set) and a 0.6 pF MIM, about 0.3 us |
 | target | Xtarget_reset, Xtarget_window | IN during a reset, V_BL in the window |
-| park | Xpark_inverter, Xpark_sense, Xpark_target, Xpark_tail | once the tail has faded, the OTA's gates and tail are tied to VSS, so that their level is not left to leakage |
 
 During a reset the OTA compares the CSA with IN. With the POR resistor in the reset path, that difference is the resistor's value times the current that IN lacks, so a millivolt of vc error (gm_s of 4 to 11 uS) gives millivolts at the OTA's input rather than the tens of microvolts that a closed gate alone gives. The loop closes fast enough that vc reached its working level within 0.3 to 0.7 us of POR falling at every corner in scratch runs with the nodes probed. In the window the OTA's target is V_BL, and it corrects what the move of the CSA from IN to V_BL leaves on vc. Both are symmetric OTAs whose pair drains sit on PMOS diodes, so their balances lie close together, and the slow loop has little to take up after the release. The operating point with the window held high shows it (scratch runs at this commit).
 
@@ -23,7 +22,7 @@ During a reset the OTA compares the CSA with IN. With the POR resistor in the re
 
 The largest difference, 4.1 mV at ff_cold, is inside the 7.8 mV band there.
 
-The release follows a fixed order. hand lets go of the output, the two inputs and the wells at once, and only later does the tail stop. Cutting the tail with the output still connected moved vc by 1.3 mV at tt (a scratch run), which is 24 mV at the CSA, and with the inputs still connected the pair's gate charge kicked the CSA. The tail is cut through an RC because the tap's gate is IBF. A tap that drops out of saturation at once pulls charge from IBF, and every fold mirror with it, which dipped the CSA by 8.6 mV for 10 ns at ff_cold in a scratch run, enough to move the settling time from 1.2 to 1.84 us. Only after the tail has faded are the OTA's gates and tail tied to VSS, so that their level is not left to leakage. The operating point of tests/csa.test, which holds IN, the CSA and vc by sources, still needs 1 TOhm from every node to ground to converge at tt, with or without the park.
+The release follows a fixed order. hand lets go of the output, the two inputs and the wells at once, and only later does the tail stop. Cutting the tail with the output still connected moved vc by 1.3 mV at tt (a scratch run), which is 24 mV at the CSA, and with the inputs still connected the pair's gate charge kicked the CSA. The tail is cut through an RC because the tap's gate is IBF. A tap that drops out of saturation at once pulls charge from IBF, and every fold mirror with it, which dipped the CSA by 8.6 mV for 10 ns at ff_cold in a scratch run, enough to move the settling time from 1.2 to 1.84 us. Once the tail has faded, the OTA's gates and tail are left to its switches' leakage. A park that tied them to VSS through an inverter on the tail's RC was tried and taken out again. At ff_cold it switched from 2.00 to 2.02 us, on top of the 97 fC charge, where it dipped the CSA by about 8 mV and raised that reading from 0.825 to 0.878 mV/fC (the start-up run of `make sizing` on the netlist of commit 8bf46a0, and a rerun of its ff_cold deck with the nodes probed).
 
 The fast path has no start-up gain. With a start-up pair of about 40 times gm_f on it until the window's high threshold, the same design settled in 17.5, 22.0, 22.0, 1.83 and 15.8 us (tt, ss_hot, ss_cold, ff_cold, ff_hot, a scratch run). That pair holds the CSA at V_BL, so the OTA sees only the pair's current divided by its gm, and its pull on vc drops to gm_ib gm_s / gm_fb. It also leaked at ff_hot when off, which left the fast path's T at 0.27 us there. Without it T is 0.93 us at ff_hot (sizing report, sweep servo).
 
