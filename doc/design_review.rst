@@ -371,3 +371,105 @@ what covers them there. The shaper and the bias are not built yet.
        and without it, failing on a rise time over 10 ns. The sizing report counts
        the junction in the load budget. Not built yet: the same run on the
        extracted channel.
+Findings of the fourth review
+-----------------------------
+
+The first CSA on schematic was measured at the five corners, and the plan was
+then read against it. Rows 25 to 28 came from those runs and from scratch
+simulations, and rows 29 to 32 from a reading of the changed plan by hand
+calculation and small .noise runs of kit devices.
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 25
+     - The shaper amplifier drives Ri into Ci, about 1 mA for a 0.3 V CSA
+       step at the 10 ns code. An output limited to 160 uA moved the peak of
+       that step from 12.4 to 17.1 ns and cut it by 24% in a scratch run.
+     - binding: shape_peak at 1.6 pC, 10 ns
+     - A class-AB output that sources and sinks at least 1.5 mA on a step,
+       its quiescent current in the budget.
+     - Not built yet: the shaper, shape_peak at 1.6 pC at the five corners
+       and the slew check in the shaper's sizing report.
+   * - 26
+     - The CSA's mirror ratios grow at the fast corner, so it draws 1.305
+       times its ss_hot current at ff_hot, and the channel comes to about
+       1.07 mA there.
+     - binding: active_current at ff_hot
+     - Every fold branch cut to about 75%, the CSA at 0.45 mA or less at
+       ss_hot, the shaper's quiescent at 120 uA and the bias at 50 uA.
+     - The sizing report (``make sizing``, sweep rest) gives the CSA's
+       current at the five corners: 576.7 uA at ss_hot and 751.6 uA at
+       ff_hot, 1.303 times. Not met: the cut to 75% is not built yet, so
+       the CSA is over its 0.45 mA. Not built yet: active_current, which
+       waits for the bias and the shaper.
+   * - 27
+     - The CSA has no cap_cmim in its feedback, and its two arrays are
+       identical, so its response is one smooth compression rather than three
+       regions.
+     - the channel's content; stretch: mid_slope, low_slope
+     - A cap_cmim array in the feedback, sized with the arrays' overlap inside
+       the sensitivity window, and the second array switching at a distinct
+       level.
+     - ``signoff run signoff/frontend.toml`` prints mid_slope (60.0 to 83.0 mV/pC) and low_slope (9.85 to
+       12.5 mV/pC) on the schematic at the five corners, with no limit. Not
+       built yet: the cap_cmim in the feedback, the second array's own level,
+       and the C_rest split in the sizing report.
+   * - 28
+     - With the array units at rfmode 1 the CSA falls 80 to 98 mV further at
+       1 to 16 pC, short of the plan's 130 mV at ss_hot.
+     - csa_rails, in the real circuit
+     - Unit length and count of each array, a second knee nearer the
+       baseline, or more inverted capacitance, chosen from a sweep with the
+       rerun at each point.
+     - ``make nqs`` reruns 969 fC to 16 pC at tt and ss_hot with the units at
+       rfmode 1, and checks/nqs_gate.tcl holds it to the open row
+       unbuilt:study-nqs. The figures are in row 5. Not met: 98.6 mV from
+       VSS at ss_hot. Not built yet: the sweep of the arrays with the rerun at
+       each point.
+   * - 29
+     - The fold source and the sink are mirrors of large ratio fed from IBF,
+       and copy their reference's noise that many times, about 1950 e- of
+       ENC at ss_hot and 25 ns in a .noise run of kit devices.
+     - binding: enc_25ns
+     - An RC of about 1 MOhm on the fold and sink gates, shorted by a switch
+       during POR and the start-up window, and a line of its own in the noise
+       budget for the reference chains.
+     - Not built yet: the RC on the fold and sink gates, a .noise run of the
+       CSA in its sizing report, and enc_25ns.
+   * - 30
+     - A cut of the current and a Cfb of fewer units lower the 16 pC floor,
+       so at rfmode 1 it lands near 92 mV at ss_hot, while the quasi-static
+       run that signoff judges passes.
+     - csa_rails, in the real circuit
+     - The rfmode 1 level held to 100 mV itself (target 130 mV), a Cfb of
+       about 0.1 pF beside the arrays, and the low-gain array with shorter
+       units.
+     - ``make nqs`` holds the rfmode 1 level to 130 mV at tt and ss_hot
+       (row 28). Not built yet: the rerun at the five corners, the Cfb and
+       the shorter units.
+   * - 31
+     - An amplifier noise of 350 e- needs about 3.8 nV/rtHz, which a kit lv
+       PMOS pair reaches only at about 300 uA of tail, so the channel would
+       draw about 1.06 mA at ff_hot.
+     - binding: enc_25ns or active_current
+     - About 100 uA of tail, budgeted at its simulated noise, and a Cd of
+       about 2.5 pF.
+     - Not built yet: the shaper, its sizing report and the noise bench.
+   * - 32
+     - One array's turn-on spans about 0.3 V of output, so two distinct knees
+       conflict with the 97 fC sensitivity and with csa_rails.
+     - binding: sensitivity, csa_rails; stretch: mid_slope, low_slope
+     - The separation sized first in the knee sweep at ss_hot and ff_hot, one
+       array at a time, with the 97 fC sensitivity and the rfmode 1 floor
+       judged together.
+     - The sizing report's knee sweep (``make sizing``, sweep knee) moves
+       V_BL for both arrays together at ss_hot and ff_hot, with the
+       sensitivity at 45 and 97 fC. Not built yet: one array at a time, and
+       the rfmode 1 floor in the same sweep.
