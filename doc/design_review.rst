@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the channel was reviewed before any part of it was drawn, and
-twice more as it changed, and each finding changed the design. The table gives the case that
+three times more as it changed, and each finding changed the design. The table gives the case that
 failed, how much it matters, the change that the design now carries and the test
 or run that must show it. A row says "not built yet" until its test exists and
 is named in its place.
