@@ -15,6 +15,23 @@ make test     # unit tests, our own checks, and signoff on each configuration
 
 `make -j` is safe, because every cell, check and simulation runs in its own folder. CI runs `bash .ci/run`, which installs the Debian packages, checks that the other tools are present, runs `make test` stage by stage with the time of each, and prints the open list.
 
+CI must end within 60 minutes on a machine with two cores. A fresh clone at commit 445b139, run as CI runs it but pinned to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME and shared/ beside it), was green in 3581 s, 19 s inside that limit:
+
+| Stage | Time on two cores (s) |
+|---|---|
+| install, tools | 6 |
+| build | 75 |
+| unit | 787 |
+| klvs | 219 |
+| ringnet, ringcheck | 4 |
+| signoff | 162 |
+| signoff-frontend | 819 |
+| nqs | 381 |
+| well-junction | 1128 |
+| total | 3581 |
+
+That leaves no room for the rest of the channel. The unit stage runs its suites one after another, and the well-junction stage took the longest.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, which the project needs but does not contain. `make signoff` runs `signoff run signoff/primitives.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which also names every cell, bench and fault of the specification that is not built yet. `make signoff-frontend` runs `signoff run signoff/frontend.toml` on the channel, which is the CSA on schematic for now. The channel has no layout yet, so signoff judges every row on the schematic as the item ROW/schematic, and drc, lvs and pex are N/A. Their rows and the channel's fault rows are off the open list until the layout and the faults exist, and come back with them.
