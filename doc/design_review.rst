@@ -253,7 +253,11 @@ to the specification.
        400 us.
      - stretch: recovery
      - A large-signal path that conducts only once the arrays invert, limited
-       to 5 uA at ss_hot (16 pC over 2.8 us is 5.7 uA). No hold of the
+       to 5.7 uA (16 pC over 2.8 us). It misses that ceiling. Xlimit
+       holds the drain current at 7.9 to 8.8 uA, and the device's source
+       takes 18 to 25 uA out of IN after 16 pC, because its well on the
+       CSA forward-biases the source junction (a scratch run with probes
+       at ss_hot and ff_cold, and the sizing report, sweep startup). No hold of the
        integrator: each hold that we drew either left the operating point
        without a solution at ss_cold or gave the CSA a second, stuck state
        with 1 uA of leakage, and none shortened the recovery.

@@ -9,7 +9,7 @@ namespace eval sizing::startup {
     variable tail startup_tail
     variable output vc
     variable zero xzero
-    # a 16 pC charge must be carried off within T
+    # a 16 pC charge must not be carried off faster than a decay of this time constant
     variable heavy 16e-12
     variable carried 2.8e-6
     variable charge 45e-15
@@ -188,7 +188,8 @@ proc sizing::startup::waveform {path names stop} {
     return $waves
 }
 
-# The large-signal path's current at the CSA's lowest point, against the charge over the time
+# The large-signal path's current at the CSA's lowest point, against the ceiling of the charge
+# over the time
 proc sizing::startup::heavy {waves} {
     variable heavy
     variable carried
@@ -196,9 +197,9 @@ proc sizing::startup::heavy {waves} {
     set lowest [tcl::mathfunc::min {*}$levels]
     set index [lsearch -exact -real $levels $lowest]
     set current [lindex [dict get $waves large] $index]
-    set needed [expr {$heavy / $carried}]
+    set ceiling [expr {$heavy / $carried}]
     return [dict create lowest $lowest at [lindex [dict get $waves time] $index] current $current \
-        needed $needed met [expr {$current >= $needed}]]
+        ceiling $ceiling met [expr {$current <= $ceiling}]]
 }
 
 # Times from POR's fall to hand's fall and to the start-up tail's fade, samples of the loop
@@ -787,20 +788,21 @@ proc sizing::startup::section {results contexts report} {
 
     set lines {}
     lappend lines "## Start-up and the large-signal path (sweeps startup, servo and mim)" ""
-    lappend lines [format "Sweep startup runs a copy of the netlist with 0 V probes on the large-signal device Xlarge at IN and on the start-up OTA's tail (the drain of Xstartup_switch). A %.0f pC charge with %.0f ps edges (tran %s %.0fn 0 %s) gives the current out of IN through Xlarge at the CSA's lowest point. To carry the charge off within %.1f us it must be at least %.0f pC / %.1f us = %.2f uA." \
+    lappend lines [format "Sweep startup runs a copy of the netlist with 0 V probes on the large-signal device Xlarge at IN and on the start-up OTA's tail (the drain of Xstartup_switch). A %.0f pC charge with %.0f ps edges (tran %s %.0fn 0 %s) gives the current out of IN through Xlarge at the CSA's lowest point. That probe takes the device's source current, so it includes what flows from IN into its well, which sits on the CSA. So that the CSA never falls back faster than a %.1f us decay of its step, the current must be at most %.0f pC / %.1f us = %.2f uA." \
         [expr {$heavy * 1e12}] [expr {$sizing::startup::edge * 1e12}] [lindex $heavy_steps 0] [expr {$sizing::startup::heavy_stop * 1e9}] [lindex $heavy_steps 1] \
         [expr {$carried * 1e6}] [expr {$heavy * 1e12}] [expr {$carried * 1e6}] [expr {$heavy / $carried * 1e6}]]
     lappend lines ""
-    lappend lines "| Corner | Lowest CSA (V) | At (ns) | Xlarge current (uA) | Needed (uA) | Current/needed |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "| Corner | Lowest CSA (V) | At (ns) | Xlarge current (uA) | Ceiling (uA) | Current/ceiling | Limit |"
+    lappend lines "|---|---|---|---|---|---|---|"
     dict for {corner figures} $results {
         set large [dict get $figures heavy]
-        lappend lines [format "| %s | %.3f | %.1f | %.2f | %.2f | %.2f |" $corner [dict get $large lowest] [expr {[dict get $large at] * 1e9}] \
-            [expr {[dict get $large current] * 1e6}] [expr {[dict get $large needed] * 1e6}] [expr {[dict get $large current] / [dict get $large needed]}]]
+        lappend lines [format "| %s | %.3f | %.1f | %.2f | %.2f | %.2f | %s |" $corner [dict get $large lowest] [expr {[dict get $large at] * 1e9}] \
+            [expr {[dict get $large current] * 1e6}] [expr {[dict get $large ceiling] * 1e6}] [expr {[dict get $large current] / [dict get $large ceiling]}] \
+            [expr {[dict get $large met] ? "met" : "not met"}]]
     }
     lappend lines ""
-    lassign [sizing::extreme $results {heavy current} least] least least_corner
-    lappend lines [format "The large-signal path carries least at %s, %.2f uA." $least_corner [expr {$least * 1e6}]]
+    lassign [sizing::extreme $results {heavy current} greatest] most most_corner
+    lappend lines [format "The large-signal path carries most at %s, %.2f uA." $most_corner [expr {$most * 1e6}]]
     lappend lines ""
 
     lappend lines "The start-up gains are measured as sweep servo measures its gains, with the same probes, but the fast path's input follows the CSA through a 1 S transconductance and its drive is a current into that input, while sources in the copy hold the window and idle at VDD with POR and RST low, so that hand and late are high, the wells are tied to VNW and the start-up OTA runs. The fast path has no start-up gain of its own, so its start-up gm_f differs from the normal one only by the held state. The start-up gm_i is the current driven into vc over CSA - target (target is on vbl once idle is high), and it includes the normal integrator beside the start-up OTA. The normal gm_f and gm_i are sweep servo's. The start-up C_rest is one over the 45 fC sensitivity in the same held state. With the start-up gains T is some tens of nanoseconds, so the fast path takes back part of the step before the CSA reaches its lowest point, and this C_rest reads high by that share."

@@ -278,7 +278,7 @@ The servo has the fast path and the push-pull slow path. The fast path is an NMO
 
 ### Servo: start-up and large charges
 
-A large charge is taken off by a third path, Xlarge: a PMOS with its gate on the CSA output, its source on IN and its well on the CSA output, so that it sees the gate and channel voltages of the arrays and the forward bias that their floating wells take as the CSA falls. It conducts only once the arrays invert, outside the high-gain range, and its current grows with the excursion up to the 5 uA (ss_hot) that Xlimit, a copy of the fold reference, allows. 16 pC over 2.8 us is 5.7 uA.
+A large charge is taken off by a third path, Xlarge: a PMOS with its gate on the CSA output, its source on IN and its well on the CSA output, so that it sees the gate and channel voltages of the arrays and the forward bias that their floating wells take as the CSA falls. It conducts only once the arrays invert, outside the high-gain range, and its current grows with the excursion up to what Xlimit, a copy of the fold reference, allows. 16 pC over 2.8 us is 5.7 uA, and the path misses that ceiling. In a scratch run of 16 pC with 0 V probes on the device's drain and source (the netlist of commit 5af1d2a), Xlimit held the drain current at 8.8 uA at ss_hot and 7.9 uA at ff_cold. The source took 18 to 25 uA out of IN for the first 50 ns after the CSA's lowest point, and 14.5 uA (ss_hot) and 16 uA (ff_cold) at 250 ns. The rest flows from the source into the well, because the well on the CSA forward-biases that junction by up to 0.5 V. In silicon the same junction is the emitter of a vertical PNP into the substrate, which the device model leaves out. The sizing report judges the current at the lowest point against the 5.7 uA ceiling.
 
 The start-up gain is timed by our own RC. RST or POR holds the node window at VDD, and afterwards it discharges through a 20-segment rppd string into a 16-unit MIM. The start-up gain is a symmetric OTA of its own on vc (Xstartup_pair and its loads and flip, 70 to 123 uA of tail from a tap of IBF), the same topology as the integrator, so that both balance the CSA within 0.7 to 4.1 mV of each other (operating points with the window held high, in the note on the start-up). It runs in three phases.
 - During a reset its target is IN (Xtarget_reset). The POR gate's rppd string turns the current that IN lacks into a voltage across the reset path, which the OTA reads, so it presets vc closed-loop while POR is high. A long RST therefore does not wind it up either.
