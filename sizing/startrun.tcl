@@ -9,7 +9,8 @@ namespace eval sizing::startrun {
 }
 
 # Rows of the table as corner -> scenario -> {reference settle sens margin verdict}. Every corner of
-# the limits file needs both scenarios, and each figure must be a number or "-".
+# the limits file needs both scenarios, each figure must be a number or "-", and the verdict pass
+# or FAIL.
 proc sizing::startrun::rows {path} {
     variable header
     variable scenarios
@@ -39,6 +40,9 @@ proc sizing::startrun::rows {path} {
             if {$value ne "-" && ![regexp $number $value]} {
                 sizing::fail "$path:$index: $value is not a number"
             }
+        }
+        if {[lindex $words 6] ni {pass FAIL}} {
+            sizing::fail "$path:$index: [lindex $words 6] is not a verdict"
         }
         if {[dict exists $rows $corner $scenario]} {
             sizing::fail "$path:$index: a second $scenario row for $corner"
