@@ -26,8 +26,9 @@ $(eval $(call sizing_rule,servo,$(SIZING_CSA) sizing/rest.tcl build/sizing/rest/
 $(eval $(call sizing_rule,startup,$(SIZING_CSA) sizing/servo.tcl))
 $(eval $(call sizing_rule,load,$(SIZING_CSA) sizing/rest.tcl checks/well_junction.tcl checks/ringcheck.tcl build/sizing/rest/%/done))
 
-# timed alone: it waits for every other sizing run, so none of ours shares the machine with it
-build/sizing/timing/tt/done: sizing/timing.tcl $(SIZING_COMMON) $(SIZING_CSA) | $(SIZING_RUNS)
+# timed alone: it waits for every other sizing run and the start-up run, so none of ours shares the
+# machine with it
+build/sizing/timing/tt/done: sizing/timing.tcl $(SIZING_COMMON) $(SIZING_CSA) | $(SIZING_RUNS) build/startup/startup.txt
 	$(TCLSH) sizing/run.tcl timing tt build/sizing/timing/tt
 
 # the start-up run's table for section startrun. A run that misses a limit still writes it, and
