@@ -94,7 +94,10 @@ is named in its place.
      - A power-on reset closes a second reset gate from EN rising until
        0.3 us after the bias conducts. The enable and ramp benches run with
        RST low.
-     - Not built yet: ramp_fast, ramp_slow and enable_settle.
+     - With a stand-in for the bias, the CSA misses enable_settle and
+       ramp_fast and fails a 20 us ramp, since its baseline is outside the
+       1% band after 2 us. Not built yet: the bias and the enable and ramp
+       benches.
    * - 7
      - The enable and ramp benches judged 1% settling against their own last
        sample. With no start-up device the bias stays off, every node is flat

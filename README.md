@@ -287,7 +287,7 @@ The start-up gain is timed by our own RC. RST or POR holds the node window at VD
 
 The fast path has no start-up gain. A start-up pair on it holds the CSA at V_BL and so weakens the OTA's pull on vc, and a scratch run of this design with one missed the limit at four corners. The note on the start-up (doc/startup_study.md) gives the design's reasons and what the earlier design lacked.
 
-The start-up run (checks/startup.tcl, `make startup`) stands in for the enable bench until the bias exists. It starts the integrator's capacitor and the array wells at VSS, drives POR high from t = 0 to 0.5 us (and, in a second scenario, RST high for 100 us), and measures the CSA's settling into a 1% band around its operating point over a 22 us window, the sensitivity to 97 fC injected 2 us after the event, and the distance to the rails for 16 pC at the same time. Its limits are the enable rows' (2 us, 0.70 to 1.0 mV/fC, 100 mV). The recovery bench (benches/recovery.sp, the stretch row recovery) puts 16 pC into IN from the operating point and prints the time until the CSA is back within 1% of its swing and the largest excursion above the baseline afterwards. A run whose baseline or lowest level lies outside the CSA's working range, as when the operating point has found a dead state at a rail, reads as the whole window, and the deck prints which limit it crossed.
+The start-up run (checks/startup.tcl, `make startup`) checks the servo's start-up until the bias and the enable bench exist. The supply and the bias ports are up from t = 0, the integrator's capacitor (vc and vci) and the array wells start at VSS, and every other node, IN included, starts at its operating point with POR high (or, in a second scenario, RST high). POR is released at 0.5 us, or RST after 100 us. The run measures the CSA's settling into a 1% band around its operating point over a 22 us window, the sensitivity to 97 fC injected 2 us after the event, and the distance to the rails for 16 pC at the same time. Its limits are the enable rows' (2 us, 0.70 to 1.0 mV/fC, 100 mV). The recovery bench (benches/recovery.sp, the stretch row recovery) puts 16 pC into IN from the operating point and prints the time until the CSA is back within 1% of its swing and the largest excursion above the baseline afterwards. A run whose baseline or lowest level lies outside the CSA's working range, as when the operating point has found a dead state at a rail, reads as the whole window, and the deck prints which limit it crossed.
 
 | Port | Function | Bench drive (value at ss_hot) |
 |---|---|---|
@@ -295,13 +295,13 @@ The start-up run (checks/startup.tcl, `make startup`) stands in for the enable b
 | CSA | CSA output | 1.5 pF standing in for the shaper's Cd |
 | VDD, VSS | supply and ground | {vdd}, 0 |
 | RST, POR | reset, power-on reset (1 resets) | 0 |
-| VNW | well bias | 0.9 V |
+| VNW | well bias, rising with VDD and never above it | 0.9 V |
 | IBF | fold, sink and cascode reference, into an NMOS diode | 30 uA |
 | IBR | replica and knee reference | 4 uA |
 | IBS | servo fast path and the sink's threshold | 48 nA |
 | IBI | servo integrator | 2 nA |
 
-The bias ports stand in for the bias block. Each bench drives them with the beta multiplier's T/R law: the ss_hot value times T/358.15 K times 286 over the corner's rppd sheet resistance (rsh_rppd of the kit's corner library), so ff_hot carries 1.22 times the ss_hot current and ss_cold 0.65 times.
+The bias ports stand in for the bias block. Each bench drives them with the beta multiplier's T/R law: the ss_hot value times T/358.15 K times 286 over the corner's rppd sheet resistance (rsh_rppd of the kit's corner library), so ff_hot carries 1.22 times the ss_hot current and ss_cold 0.65 times. If VNW is held at 0.9 V while VDD ramps from 0 V, the CSA fails to start at ff_cold and ss_cold, so the bias block's V_NW driver must follow the supply as the table asks.
 
 The sizing report, sizing/csa.md (`make sizing`), gives every sweep behind these choices at the five corners: Q1 and Q2, the fold's headroom, one array unit's capacitances, the replica and the knee distance with its sweep, the load budget, the servo's T and tau_i, the start-up gains and the large-signal path, the start-up run's table (from checks/startup.tcl, which `make sizing` runs when the netlist is newer than its table), the wall time of one transient and the table of every device.
 
@@ -325,7 +325,7 @@ The figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for 
 
 The rows stay on the open list until the channel is laid out, and the OUT rows until the shaper exists.
 
-The start-up run (`make startup`, about 20 minutes with three corners at a time, while other runs shared the machine) at the five corners, with the integrator's capacitor and the wells from VSS. POR is high from 0 to 0.5 us, and RST is held for 100 us and then released. Settling is from POR rising or RST falling, against the limit of 2 us.
+The start-up run (`make startup`, about 20 minutes with three corners at a time, while other runs shared the machine) at the five corners. It starts with only vc, vci and the wells away from their operating point (section Servo: start-up and large charges), so these figures are not those of a power-up or of EN rising. Settling is from POR rising or RST falling, against the limit of 2 us.
 
 | Corner | POR: settling (us) | POR: 97 fC (mV/fC) | POR: 16 pC rails (mV) | RST: settling (us) | RST: 97 fC (mV/fC) | RST: 16 pC rails (mV) |
 |---|---|---|---|---|---|---|
