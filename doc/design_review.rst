@@ -76,13 +76,13 @@ is named in its place.
        rfmode 1, set against sign-off's figures; 30 mV of extra rail margin;
        short units where the sensitivity allows.
      - For the primitives, the gate step of one W 20 um, L 10 um unit in the
-       MOS-capacitor array report (``make moscap-report`` at commit 0c9eb1e): 90%%
+       MOS-capacitor array report (``make moscap-report`` at commit 0c9eb1e): 90%
        of the channel charge in 0.93 ns with the plain model, 6.6 ns (tt) and
        7.2 ns (ss_hot) with rfmode 1. For the CSA, checks/nqs_rerun.tcl
        (``make nqs``) reruns 969 fC to 16 pC at tt and ss_hot with the 36 array
        units at rfmode 1. The lowest level falls from 231.8 to 133.6 mV at tt and
        from 176.6 to 98.6 mV at ss_hot, 78 to 98 mV rather than 26 mV, and the
-       969 fC step overshoots by 30.5 to 31.8%% against 7.5 to 7.9%% quasi-static.
+       969 fC step overshoots by 30.5 to 31.8% against 7.5 to 7.9% quasi-static.
        Not met: the ss_hot level is under the specification's 100 mV, the
        30 mV of extra margin fails there, and unbuilt:study-nqs stays on the
        open list with these figures; checks/nqs_gate.tcl holds the run to that row.
@@ -147,7 +147,7 @@ is named in its place.
        and the sink, so Q1 runs at a tenth. A charge whose step never reaches
        90% prints the window length as its rise time.
      - The charge bench prints the 170 ns window as the rise time of a step
-       that never reaches 90%% or a transient that stops, and tests/csa.test runs it
+       that never reaches 90% or a transient that stops, and tests/csa.test runs it
        on a copy of the CSA without its fold source (tests/cases/csa_no_fold.patch):
        every rise_ns reads 170 and the sensitivity fails, and the run does not
        void. Not built yet: the mirror_tenth fault, which waits for the bias
@@ -378,6 +378,7 @@ what covers them there. The shaper and the bias are not built yet.
        and without it, failing on a rise time over 10 ns. The sizing report counts
        the junction in the load budget. Not built yet: the same run on the
        extracted channel.
+
 Findings of the fourth review
 -----------------------------
 
