@@ -325,7 +325,7 @@ The figures come from `signoff sim signoff/frontend.toml BENCH --schematic` for 
 
 The rows stay on the open list until the channel is laid out, and the OUT rows until the shaper exists.
 
-The start-up run (`make startup`, about 20 minutes with three corners at a time, while other runs shared the machine) at the five corners. It starts with only vc, vci and the wells away from their operating point (section Servo: start-up and large charges), so these figures are not those of a power-up or of EN rising. Settling is from POR rising or RST falling, against the limit of 2 us.
+The start-up run (`make startup`, about 20 minutes with three corners at a time, while other runs shared the machine) at the five corners. It starts with only vc, vci and the wells away from their operating point (section Servo: start-up and large charges), so these figures are not those of a power-up or of EN rising. Settling is from t = 0 in the POR scenario and from RST falling in the other, against the limit of 2 us.
 
 | Corner | POR: settling (us) | POR: 97 fC (mV/fC) | POR: 16 pC rails (mV) | RST: settling (us) | RST: 97 fC (mV/fC) | RST: 16 pC rails (mV) |
 |---|---|---|---|---|---|---|
